@@ -1,4 +1,7 @@
 * ac: differential gain and upper -3 dB frequency of the core
+* ------------------------------------------------------------------------------
+* ac.sp                    gain and bandwidth of the core
+* ------------------------------------------------------------------------------
 .include blocks/pc_core.spice
 
 * ---- supplies and reference ----------------------------------------------------

@@ -1,3 +1,4 @@
+* divider: tail currents of pc_divider in normal, test and reset
 * ------------------------------------------------------------------------------
 * divider.sp               tail currents of pc_divider in each mode
 * ------------------------------------------------------------------------------
@@ -10,16 +11,16 @@ IREF   vdd   iref    1u
 RREF   vdd   iref    50meg
 
 * ---- mode sequence -------------------------------------------------------------
-* Reset to 10 us, test pulses every 320 ns to 49.95 us, reset from 50 us to
-* 70 us, then normal pulses every 5.12 us. Each pulse is 20 ns at half height.
-VRST   rst   0       PWL(0 1  10u 1  10.0002u 0  50u 0  50.0002u 1  70u 1  70.0002u 0)
-VTP    tpul  0       PULSE(0 1 10.32u 0.2n 0.2n 19.8n 320n)
-VTW    twin  0       PWL(0 1  49.95u 1  49.9502u 0)
-VNP    npul  0       PULSE(0 1 75.12u 0.2n 0.2n 19.8n 5.12u)
-BPHI   phis  0       V = {vdd} * min(1, v(rst) + v(tpul) * v(twin) + v(npul))
-BPHB   phbs  0       V = {vdd} - v(phis)
-RPHI   phis  phi     1k
-RPHB   phbs  phib    1k
+* Reset to 10 us, test pulses every 320 ns to 69.95 us, reset from 70 us to
+* 90 us, then normal pulses every 5.12 us. Each pulse is 20 ns at half height.
+VRST   reset      0           PWL(0 1  10u 1  10.0002u 0  70u 0  70.0002u 1  90u 1  90.0002u 0)
+VTP    test       0           PULSE(0 1 10.32u 0.2n 0.2n 19.8n 320n)
+VTW    window     0           PWL(0 1  69.95u 1  69.9502u 0)
+VNP    normal     0           PULSE(0 1 95.12u 0.2n 0.2n 19.8n 5.12u)
+BPHI   phi_drive  0           V = {vdd} * min(1, v(reset) + v(test) * v(window) + v(normal))
+BPHB   phib_drive 0           V = {vdd} - v(phi_drive)
+RPHI   phi_drive  phi         1k
+RPHB   phib_drive phib        1k
 
 * ---- device under test ---------------------------------------------------------
 XBIAS  iref vcm vcasn vcasp vbp vtail vbn iout vdd vss                pc_bias
@@ -37,72 +38,89 @@ CPHB   phib  vss     10f
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save i(viin) i(vt1) i(vt2)
-tran 0.1n 275u 0 20n
+save i(viin) i(vt1) i(vt2) v(iin)
+tran 0.1n 295u 0 20n
 
-let it1 = -i(vt1)
-let it2 = -i(vt2)
-let iin = i(viin)
+let tail1 = -i(vt1)
+let tail2 = -i(vt2)
+let source = i(viin)
 
 * ---- reset ---------------------------------------------------------------------
-meas tran it1_reset_a  avg it1 from=8u to=10u
-meas tran it2_reset_a  avg it2 from=8u to=10u
+meas tran tail1_reset_a  avg tail1 from=8u to=10u
+meas tran tail2_reset_a  avg tail2 from=8u to=10u
 
 * ---- test mode, 64 periods ending at the last test pulse -----------------------
-meas tran iin_test_a   avg iin from=29.2u to=49.68u
-meas tran it1_test_a   avg it1 from=29.2u to=49.68u
-meas tran it2_test_a   avg it2 from=29.2u to=49.68u
-meas tran it1_test_max_a max it1 from=48.4u to=49.68u
-meas tran it1_test_min_a min it1 from=48.4u to=49.68u
-meas tran it2_test_max_a max it2 from=48.4u to=49.68u
-meas tran it2_test_min_a min it2 from=48.4u to=49.68u
+* Ripple windows skip the 20 ns pulse and 10 ns after it, where the edges put
+* spikes of a few aC into the ideal drain sources.
+meas tran iin_test_a        avg source from=49.36u to=69.84u
+meas tran tail1_test_a      avg tail1  from=49.36u to=69.84u
+meas tran tail2_test_a      avg tail2  from=49.36u to=69.84u
+meas tran tail1_test_max_a  max tail1  from=69.55u to=69.838u
+meas tran tail1_test_min_a  min tail1  from=69.55u to=69.838u
+meas tran tail2_test_max_a  max tail2  from=69.55u to=69.838u
+meas tran tail2_test_min_a  min tail2  from=69.55u to=69.838u
 
 * ---- normal mode, 10 periods from 29 periods after release ---------------------
-meas tran iin_normal_a avg iin from=223.6u to=274.8u
-meas tran it1_normal_a avg it1 from=223.6u to=274.8u
-meas tran it2_normal_a avg it2 from=223.6u to=274.8u
-meas tran it1_normal_max_a max it1 from=264.56u to=274.8u
-meas tran it1_normal_min_a min it1 from=264.56u to=274.8u
-meas tran it2_normal_max_a max it2 from=264.56u to=274.8u
-meas tran it2_normal_min_a min it2 from=264.56u to=274.8u
+meas tran iin_normal_a       avg source from=243.6u to=294.8u
+meas tran tail1_normal_a     avg tail1  from=243.6u to=294.8u
+meas tran tail2_normal_a     avg tail2  from=243.6u to=294.8u
+meas tran tail1_normal_max_a max tail1  from=289.71u to=294.798u
+meas tran tail1_normal_min_a min tail1  from=289.71u to=294.798u
+meas tran tail2_normal_max_a max tail2  from=289.71u to=294.798u
+meas tran tail2_normal_min_a min tail2  from=289.71u to=294.798u
+
+* ---- steered node at the end of each switch state -----------------------------
+meas tran filter_test_v   find v(iin) at=69.538u
+meas tran dump_test_v     find v(iin) at=69.838u
+meas tran filter_normal_v find v(iin) at=289.698u
+meas tran dump_normal_v   find v(iin) at=294.798u
 
 * ---- settling to within 10% after reset release --------------------------------
-let thr_test = 1.1 * it1_test_a
-let thr_normal = 1.1 * it1_normal_a
-meas tran t_test_s   when it1=thr_test   fall=1 from=10u
-meas tran t_normal_s when it1=thr_normal fall=1 from=70u
+let threshold_test   = 1.1 * tail1_test_a
+let threshold_normal = 1.1 * tail1_normal_a
+meas tran settled_test_s   when tail1=threshold_test   fall=1 from=10u
+meas tran settled_normal_s when tail1=threshold_normal fall=1 from=90u
+
+* ---- errors against the duty cycle times the measured source -------------------
+let duty_test   = 20n / 320n
+let duty_normal = 20n / 5.12u
+let error1_test   = 100 * (tail1_test_a / (duty_test * iin_test_a) - 1)
+let error2_test   = 100 * (tail2_test_a / (duty_test * iin_test_a) - 1)
+let error1_normal = 100 * (tail1_normal_a / (duty_normal * iin_normal_a) - 1)
+let error2_normal = 100 * (tail2_normal_a / (duty_normal * iin_normal_a) - 1)
+let error_test_pct = error1_test
+if abs(error2_test) > abs(error1_test)
+  let error_test_pct = error2_test
+end
+let error_normal_pct = error1_normal
+if abs(error2_normal) > abs(error1_normal)
+  let error_normal_pct = error2_normal
+end
+
+* ---- ripple, peak against the mean ---------------------------------------------
+let ripple1_test   = max(tail1_test_max_a - tail1_test_a, tail1_test_a - tail1_test_min_a) / tail1_test_a
+let ripple2_test   = max(tail2_test_max_a - tail2_test_a, tail2_test_a - tail2_test_min_a) / tail2_test_a
+let ripple1_normal = max(tail1_normal_max_a - tail1_normal_a, tail1_normal_a - tail1_normal_min_a) / tail1_normal_a
+let ripple2_normal = max(tail2_normal_max_a - tail2_normal_a, tail2_normal_a - tail2_normal_min_a) / tail2_normal_a
+let ripple_test_pct   = 100 * max(ripple1_test, ripple2_test)
+let ripple_normal_pct = 100 * max(ripple1_normal, ripple2_normal)
 
 * ---- figures -------------------------------------------------------------------
-let d_test = 20n / 320n
-let d_normal = 20n / 5.12u
-let e1t = 100 * (it1_test_a / (d_test * iin_test_a) - 1)
-let e2t = 100 * (it2_test_a / (d_test * iin_test_a) - 1)
-let e1n = 100 * (it1_normal_a / (d_normal * iin_normal_a) - 1)
-let e2n = 100 * (it2_normal_a / (d_normal * iin_normal_a) - 1)
-let error_test_pct = e1t
-if abs(e2t) > abs(e1t)
-  let error_test_pct = e2t
-end
-let error_normal_pct = e1n
-if abs(e2n) > abs(e1n)
-  let error_normal_pct = e2n
-end
-let r1t = max(it1_test_max_a - it1_test_a, it1_test_a - it1_test_min_a) / it1_test_a
-let r2t = max(it2_test_max_a - it2_test_a, it2_test_a - it2_test_min_a) / it2_test_a
-let r1n = max(it1_normal_max_a - it1_normal_a, it1_normal_a - it1_normal_min_a) / it1_normal_a
-let r2n = max(it2_normal_max_a - it2_normal_a, it2_normal_a - it2_normal_min_a) / it2_normal_a
-let ripple_test_pct = 100 * max(r1t, r2t)
-let ripple_normal_pct = 100 * max(r1n, r2n)
-let iin_ua = 1e6 * iin_normal_a
-let itail1_reset_na = 1e9 * it1_reset_a
-let itail2_reset_na = 1e9 * it2_reset_a
-let itail1_test_na = 1e9 * it1_test_a
-let itail2_test_na = 1e9 * it2_test_a
-let itail1_normal_na = 1e9 * it1_normal_a
-let itail2_normal_na = 1e9 * it2_normal_a
-let settle_test_us = 1e6 * (t_test_s - 10u)
-let settle_normal_us = 1e6 * (t_normal_s - 70u)
+let shift_test   = abs(filter_test_v - dump_normal_v)
+let shift_normal = abs(filter_normal_v - dump_normal_v)
+let shift_dump   = abs(dump_test_v - dump_normal_v)
+let iin_shift_mv = 1000 * max(max(shift_test, shift_normal), shift_dump)
+let iin_ua           = 1e6 * iin_normal_a
+let itail1_reset_na  = 1e9 * tail1_reset_a
+let itail2_reset_na  = 1e9 * tail2_reset_a
+let itail1_test_na   = 1e9 * tail1_test_a
+let itail2_test_na   = 1e9 * tail2_test_a
+let itail1_normal_na = 1e9 * tail1_normal_a
+let itail2_normal_na = 1e9 * tail2_normal_a
+let settle_test_us   = 1e6 * (settled_test_s - 10u)
+let settle_normal_us = 1e6 * (settled_normal_s - 90u)
 echo "iin_ua = $&iin_ua"
+echo "iin_shift_mv = $&iin_shift_mv"
 echo "itail1_reset_na = $&itail1_reset_na"
 echo "itail2_reset_na = $&itail2_reset_na"
 echo "itail1_test_na = $&itail1_test_na"

@@ -1,17 +1,10 @@
-junction capacitance of the IHP hv NMOS with as/ad left at 0
+* junction: drain junction capacitance of the hv NMOS with as and ad at 0
 * ------------------------------------------------------------------------------
-* junction.sp           the kit's MOS subcircuit computes its junction areas
+* junction.sp              the kit's MOS subcircuit computes its junction areas
 * ------------------------------------------------------------------------------
-* Two equal off devices, w=10u l=1u ng=2, drains at vdd/2, gate, source and
-* bulk at 0. M1 leaves as/ad at 0, so the subcircuit computes as, ad, ps and
-* pd from w and ng; M2 gives as=ad=1e-30 (above the kit's 1e-50 test, so
-* taken as given, with ps=pd=0). The capacitance seen at each drain is read
-* from the imaginary part of its source current at 1 MHz:
-*   cdb_ff       drain capacitance with the computed areas
-*   cdb_zero_ff  the same with near-zero areas (overlap and gate edge only)
-* cdb_ff well above cdb_zero_ff shows that the junction is there; at tt the
-* operating point gives cgdol 2.83 fF, cjd 1.32 fF (computed) and 0.11 fF
-* (near zero, gate edge only).
+* The drain capacitance is read at 1 MHz on two equal off devices. XM1 leaves
+* as and ad at 0, so the kit's subcircuit computes the junction areas. XM2 gives
+* near-zero areas, which leaves only overlap and gate edge.
 
 .param vdrain = {vdd/2}
 

@@ -9,9 +9,9 @@ XINV   inb   in     vdd_logic vss  sg13g2_inv_2
 * ---- cross-coupled latch -------------------------------------------------------
 * The pull-downs see only the logic swing, 1.08 V at the slow corner, and must
 * still beat a fully-on pmos held at 3.6 V, so they are wide and short.
-XMN1   a     in     vss   vss   sg13_hv_nmos  w=12u   l=0.45u  ng=3   $ 330 uA at 1.08 V, ss 0 C
+XMN1   a     in     vss   vss   sg13_hv_nmos  w=12u   l=0.45u  ng=3   $ 330 uA at 1.08 V gate, ss 0 C
 XMN2   b     inb    vss   vss   sg13_hv_nmos  w=12u   l=0.45u  ng=3   $ as XMN1
-XMP1   a     b      vdd   vdd   sg13_hv_pmos  w=1u    l=0.4u   ng=1   $ 205 uA at 3.6 V, ss 0 C
+XMP1   a     b      vdd   vdd   sg13_hv_pmos  w=1u    l=0.4u   ng=1   $ 205 uA from 3.6 V, ss 0 C
 XMP2   b     a      vdd   vdd   sg13_hv_pmos  w=1u    l=0.4u   ng=1   $ as XMP1
 
 * ---- first inverters -----------------------------------------------------------
@@ -21,16 +21,16 @@ XMN4   d     a      vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1
 XMP4   d     a      vdd   vdd   sg13_hv_pmos  w=2u    l=0.4u   ng=1
 
 * ---- edge aligner --------------------------------------------------------------
-* The latch node that falls leads the one that rises, so phib would leave about
-* 0.1 ns ahead of phi. Cross-coupled inverters at 60 % of the drivers pull c and
-* d to one crossing time.
+* The latch node that falls leads the one that rises, so phib leaves ahead of
+* phi. Cross-coupled inverters at 60 % of the drivers pull c and d toward one
+* crossing time.
 XMN7   c     d      vss   vss   sg13_hv_nmos  w=0.6u  l=0.45u  ng=1
 XMP7   c     d      vdd   vdd   sg13_hv_pmos  w=1.2u  l=0.4u   ng=1
 XMN8   d     c      vss   vss   sg13_hv_nmos  w=0.6u  l=0.45u  ng=1
 XMP8   d     c      vdd   vdd   sg13_hv_pmos  w=1.2u  l=0.4u   ng=1
 
 * ---- output drivers ------------------------------------------------------------
-XMN5   phi   c      vss   vss   sg13_hv_nmos  w=4u    l=0.45u  ng=2   $ 20 fF gate plus wire in 0.2 ns
+XMN5   phi   c      vss   vss   sg13_hv_nmos  w=4u    l=0.45u  ng=2   $ 0.15 ns edges into 30 fF
 XMP5   phi   c      vdd   vdd   sg13_hv_pmos  w=8u    l=0.4u   ng=2
 XMN6   phib  d      vss   vss   sg13_hv_nmos  w=4u    l=0.45u  ng=2
 XMP6   phib  d      vdd   vdd   sg13_hv_pmos  w=8u    l=0.4u   ng=2

@@ -1,0 +1,96 @@
+* loop: servo loop gain, differential and common mode, each tail mode
+* ------------------------------------------------------------------------------
+* loop.sp                  servo loop gain in each tail mode
+* ------------------------------------------------------------------------------
+.include blocks/pc_gain.spice
+
+* ---- supplies and reference ----------------------------------------------------
+VDD    vdd_src 0     {vdd}
+RDD    vdd_src vdd   1
+VSS    vss   0       0
+IREF   vdd   iref    1u
+RREF   vdd   iref    50meg
+
+* ---- input at its common mode through the sensor resistance --------------------
+VCM    cm    0       1.6
+RSP    cm    inp     1k
+RSN    cm    inn     1k
+
+* ---- servo tails through a copy of the divider's output mirror -----------------
+IDIV   vdd   ndiv    3.906n
+XMD    ndiv  ndiv    vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
+XMT1   itail1 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
+XMT2   itail2 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
+
+* ---- device under test, loops broken at the injector gates ---------------------
+XBIAS  iref vcm vcasn vcasp vbp vtail vbn iout vdd vss                      pc_bias
+XGAIN  inp inn outp outn gatep gaten vcm vcasn vcasp vbp vtail vdd vss      pc_gain
+XSP    outp vcm servop itail1 vbn vdd vss                                   pc_servo
+XSN    outn vcm servon itail2 vbn vdd vss                                   pc_servo
+VIOUT  iout  0       1.0
+
+* One-sided injection excites both modes. The halves are symmetric, so the
+* differential and common-mode returns separate into sums and differences.
+VINJP  gatep servop  dc 0 ac 1
+VINJN  gaten servon  dc 0
+
+* ---- loads and wiring ----------------------------------------------------------
+CLP    outp  vss     {cload}
+CLN    outn  vss     {cload}
+CWCP   gatep vss     30f
+CWCN   gaten vss     30f
+
+.control
+set num_threads=1
+
+* The servo nodes need a long pseudo-transient for their operating point.
+optran 0 0 0 10u 100m 0
+
+* ---- normal, test and reset tails ----------------------------------------------
+let step = 0
+foreach tail 3.906e-9 62.5e-9 1e-6
+  alter idiv dc = $tail
+  set mode = "$&step"
+  let step = step + 1
+  ac dec 40 10 100meg
+  let tdm = -(v(servop) - v(servon)) / (v(gatep) - v(gaten))
+  let tcm = -(v(servop) + v(servon)) / (v(gatep) + v(gaten))
+  let magdm = mag(tdm)
+  let magcm = mag(tcm)
+  let phdm = 180 + cph(tdm) * 180 / pi
+  let phcm = 180 + cph(tcm) * 180 / pi
+  meas ac fdm when magdm=1 fall=last
+  meas ac fcm when magcm=1 fall=last
+  meas ac pmdm find phdm when magdm=1 fall=last
+  meas ac pmcm find phcm when magcm=1 fall=last
+  set pm_dm_$mode = "$&pmdm"
+  set pm_cm_$mode = "$&pmcm"
+  set f_dm_$mode = "$&fdm"
+  set f_cm_$mode = "$&fcm"
+end
+
+* ---- margins -------------------------------------------------------------------
+let pm_normal_dm_deg = $pm_dm_0
+let pm_normal_cm_deg = $pm_cm_0
+let pm_test_dm_deg   = $pm_dm_1
+let pm_test_cm_deg   = $pm_cm_1
+let pm_reset_dm_deg  = $pm_dm_2
+let pm_reset_cm_deg  = $pm_cm_2
+let fc_normal_dm_hz  = $f_dm_0
+let fc_test_dm_hz    = $f_dm_1
+let fc_reset_dm_hz   = $f_dm_2
+let margins = vector(4)
+let margins[0] = pm_normal_dm_deg
+let margins[1] = pm_normal_cm_deg
+let margins[2] = pm_test_dm_deg
+let margins[3] = pm_test_cm_deg
+let pm_deg = vecmin(margins)
+let resets = vector(2)
+let resets[0] = pm_reset_dm_deg
+let resets[1] = pm_reset_cm_deg
+let pm_reset_deg = vecmin(resets)
+print pm_normal_dm_deg pm_normal_cm_deg pm_test_dm_deg pm_test_cm_deg
+print pm_reset_dm_deg pm_reset_cm_deg fc_normal_dm_hz fc_test_dm_hz fc_reset_dm_hz
+print pm_deg pm_reset_deg
+.endc
+.end

@@ -1,0 +1,59 @@
+* psrr: input-referred supply rejection at 10 kHz
+* ------------------------------------------------------------------------------
+* psrr.sp                  supply rejection at 10 kHz
+* ------------------------------------------------------------------------------
+.include blocks/pc_core.spice
+
+* ---- supplies and reference ----------------------------------------------------
+VDD    vdd_src 0     dc {vdd} ac 0
+RDD    vdd_src vdd   1
+VSS    vss   0       0
+IREF   vdd   iref    1u
+RREF   vdd   iref    50meg
+
+* ---- input, 1.6 V common mode through the sensor resistance --------------------
+VCM    cm    0       1.6
+VIP    sp    cm      dc 0 ac 0.5
+VIN    sn    cm      dc 0 ac -0.5
+RSP    sp    inp     1k
+RSN    sn    inn     1k
+
+* ---- servo tails at the divider's normal-mode current --------------------------
+* A copy of the divider's output mirror sets the tails' source impedance.
+IDIV   vdd   ndiv    3.906n
+XMD    ndiv  ndiv    vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
+XMT1   itail1 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
+XMT2   itail2 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
+
+* ---- device under test ---------------------------------------------------------
+XBIAS  iref vcm vcasn vcasp vbp vtail vbn iout vdd vss                pc_bias
+XCORE  inp inn outp outn vcm vcasn vcasp vbp vtail vbn itail1 itail2 vdd vss  pc_core
+VIOUT  iout  0       1.0
+
+* ---- loads ---------------------------------------------------------------------
+CLP    outp  vss     {cload}
+CLN    outn  vss     {cload}
+
+.control
+set num_threads=1
+
+* The servo nodes need a long pseudo-transient for their operating point.
+optran 0 0 0 10u 100m 0
+
+* ---- differential gain ---------------------------------------------------------
+ac lin 1 10k 10k
+let gain = mag(v(outp) - v(outn))
+set gain = "$&gain"
+
+* ---- supply to differential output ---------------------------------------------
+alter @vip[acmag] = 0
+alter @vin[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 10k 10k
+let supply = mag(v(outp) - v(outn))
+let gain_10k_db = 20 * log10($gain)
+let supply_10k_db = 20 * log10(supply)
+let psrr_db = gain_10k_db - supply_10k_db
+print gain_10k_db supply_10k_db psrr_db
+.endc
+.end

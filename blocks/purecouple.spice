@@ -1,0 +1,17 @@
+* ------------------------------------------------------------------------------
+* purecouple.spice         servo-coupled gain stage, top level
+* ------------------------------------------------------------------------------
+.subckt purecouple inp inn outp outn iref pulse vdd vdd_logic vss
+
+XBIAS  iref vcm vcasn vcasp vbp vtail vbn icopy vdd vss                     pc_bias
+XCORE  inp inn outp outn vcm vcasn vcasp vbp vtail vbn itail1 itail2 vdd vss  pc_core
+XDIV   icopy phi phib itail1 itail2 vdd vss                                   pc_divider
+XLS    pulse phi phib vdd_logic vdd vss                                       pc_lshift
+
+* ---- wire load estimates -------------------------------------------------------
+CWI    icopy  vss  20f
+CWT1   itail1 vss  30f
+CWT2   itail2 vss  30f
+CWPH   phi    vss  15f
+CWPB   phib   vss  15f
+.ends purecouple
