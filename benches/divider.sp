@@ -8,7 +8,7 @@ VDD    vdd_src 0     {vdd}
 RDD    vdd_src vdd   1
 VSS    vss   0       0
 IREF   vdd   iref    1u
-RREF   vdd   iref    50meg
+RREF   vdd   iref    1g
 
 * ---- mode sequence -------------------------------------------------------------
 * Reset to 10 us, test pulses every 320 ns to 69.95 us, reset from 70 us to
@@ -97,6 +97,20 @@ if abs(error2_normal) > abs(error1_normal)
   let error_normal_pct = error2_normal
 end
 
+* ---- totals against the duty cycle times the 1 uA reference ---------------------
+let total1_test   = 100 * (tail1_test_a / (duty_test * 1u) - 1)
+let total2_test   = 100 * (tail2_test_a / (duty_test * 1u) - 1)
+let total1_normal = 100 * (tail1_normal_a / (duty_normal * 1u) - 1)
+let total2_normal = 100 * (tail2_normal_a / (duty_normal * 1u) - 1)
+let total_test_pct = total1_test
+if abs(total2_test) > abs(total1_test)
+  let total_test_pct = total2_test
+end
+let total_normal_pct = total1_normal
+if abs(total2_normal) > abs(total1_normal)
+  let total_normal_pct = total2_normal
+end
+
 * ---- ripple, peak against the mean ---------------------------------------------
 let ripple1_test   = max(tail1_test_max_a - tail1_test_a, tail1_test_a - tail1_test_min_a) / tail1_test_a
 let ripple2_test   = max(tail2_test_max_a - tail2_test_a, tail2_test_a - tail2_test_min_a) / tail2_test_a
@@ -133,5 +147,7 @@ echo "itail2_normal_na = $&itail2_normal_na"
 echo "error_normal_pct = $&error_normal_pct"
 echo "ripple_normal_pct = $&ripple_normal_pct"
 echo "settle_normal_us = $&settle_normal_us"
+echo "total_test_pct = $&total_test_pct"
+echo "total_normal_pct = $&total_normal_pct"
 .endc
 .end

@@ -9,7 +9,7 @@ VDD    vdd_src 0     {vdd}
 RDD    vdd_src vdd   1
 VSS    vss   0       0
 IREF   vdd   iref    1u
-RREF   vdd   iref    50meg
+RREF   vdd   iref    1g
 
 * ---- input, 1.6 V common mode through the sensor resistance --------------------
 VCM    cm    0       1.6

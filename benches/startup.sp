@@ -1,4 +1,7 @@
 * startup: settling from reset with the injector gates at either rail
+* ------------------------------------------------------------------------------
+* startup.sp               reset settling from either rail
+* ------------------------------------------------------------------------------
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include blocks/purecouple.spice
 .include blocks/pc_core.spice
@@ -17,7 +20,7 @@ CDD    vdd       vss  1n
 VDDL   vdd_logic 0    pwl(0 0 {t_ramp} {vdd_logic})
 VSS    vss       0    0
 IREF   vdd       iref pwl(0 0 {t_ramp} 1u)
-RREF   vdd       iref 50meg
+RREF   vdd       iref 1g
 
 * ---- input at its common mode through the sensor resistance --------------------
 VCM    cm        0    pwl(0 0 {t_ramp} 1.6)

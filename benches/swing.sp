@@ -1,4 +1,7 @@
 * swing: output swing with 30 mV of offset
+* ------------------------------------------------------------------------------
+* swing.sp                 gain loss at full output swing
+* ------------------------------------------------------------------------------
 .include blocks/pc_core.spice
 
 * ---- tone and load -------------------------------------------------------------
@@ -13,7 +16,7 @@ VDD    vdd_src 0     {vdd}
 RDD    vdd_src vdd   1
 VSS    vss   0       0
 IREF   vdd   iref    1u
-RREF   vdd   iref    50meg
+RREF   vdd   iref    1g
 
 * ---- input: 1.6 V common mode, 30 mV offset, 20 kHz tone ----------------------
 * The tone's amplitude is set in .control from the small-signal gain.

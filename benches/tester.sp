@@ -22,13 +22,13 @@
 
 * ---- supplies and reference ----------------------------------------------------
 VDD    vdd_src   0    pwl(0 0 {t_ramp} {vdd})
-RDD    vdd_src   vdd  1
+RDD    vdd_src   vdd  1m
 CDD    vdd       vss  1n
 VDDL   vdd_logic 0    pwl(0 0 {t_ramp} {vdd_logic})
 VDDB   vdd_buf   0    pwl(0 0 {t_ramp} {vdd_logic})
 VSS    vss       0    0
 IREF   vdd       iref pwl(0 0 {t_ramp} 1u)
-RREF   vdd       iref 50meg
+RREF   vdd       iref 1g
 
 * ---- input: 1.6 V common mode, offset step, 20 kHz tone ------------------------
 VCM    cm        0    pwl(0 0 {t_ramp} 1.6)
@@ -78,7 +78,10 @@ set num_threads=1
 * reltol stays at its default. At 1e-4 the first edge out of the dac bridge
 * ends the run with a timestep too small inside pc_lshift.
 * XSPICE cuts trtol to 1, which doubles the run for no change in the figures.
-option method=gear xtrtol=7
+* With 1 ohm at the supply, gear and trap alike stopped one run in five with a
+* time step too small at a test-mode pulse. A stiff supply and trap ran every
+* sample through.
+option method=trap xtrtol=7
 save outp outn xtop.vcm inp inn vdd#branch
 
 * d_cosim can't step back. Steps above 10 ns let the analog solver retreat past

@@ -4,8 +4,8 @@
 .subckt pc_bias iref vcm vcasn vcasp vbp vtail vbn iout vdd vss
 
 * ---- reference diode -----------------------------------------------------------
-XMN0   iref  iref   vss   vss   sg13_hv_nmos  w=2u   l=2u  ng=1       $ 1 uA unit
-XMN1   vcasp iref   vss   vss   sg13_hv_nmos  w=6u   l=2u  ng=3       $ 3 uA into the pmos diode
+XMN0   iref  iref   vss   vss   sg13_hv_nmos  w=8u   l=8u  ng=1       $ 1 uA, long so its copy ignores VDS
+XMN1   vcasp iref   vss   vss   sg13_hv_nmos  w=24u  l=8u  ng=3       $ 3 uA into the pmos diode, 1.5 V more VDS
 
 * ---- pmos diode and cascode drop -----------------------------------------------
 * The load fingers see IR1 of drain-source voltage, so R1 sets their headroom.
