@@ -14,8 +14,8 @@
 .param cload     = 2p
 .param t_ramp    = 10u
 .param t_release = 160u
-.param t_tone    = 260u
-.param t_end     = 500u
+.param t_tone    = 960u
+.param t_end     = 1200u
 .param tone      = 0.5m
 
 * ---- supplies and reference ----------------------------------------------------
@@ -68,6 +68,7 @@ CLN    outn      vss  {cload}
 CWP    pulse     vss  10f
 
 .csparam t_release={t_release} t_end={t_end} t_gain={t_tone+40u}
+.csparam t_quiet={t_tone-40u} t_tone={t_tone}
 
 .control
 set num_threads=1
@@ -91,9 +92,9 @@ let errn = abs(v(outn) - v(xtop.vcm))
 meas tran settle_p when errp=5m cross=last from=0 to=$&t_release
 meas tran settle_n when errn=5m cross=last from=0 to=$&t_release
 
-* ---- output offset over the gain window ----------------------------------------
+* ---- output offset before the tone ---------------------------------------------
 let vout = v(outp) - v(outn)
-meas tran offset_avg avg vout from=$&t_gain to=$&t_end
+meas tran offset_avg avg vout from=$&t_quiet to=$&t_tone
 let offset_mv = abs(offset_avg) * 1e3
 
 * ---- supply current ------------------------------------------------

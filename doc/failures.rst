@@ -44,11 +44,12 @@ ten samples). XSPICE also cuts trtol to 1 when A devices are present;
 ``xtrtol=7`` restores the default, which halved the run time of a 120 us
 trial with the output offset unchanged to 0.3 uV.
 
-4 Normal-mode tail settles in 61 to 67 us
+4 Normal-mode tail settles in 67 to 72 us
 -----------------------------------------
 
 After reset release the divider's tails reach 10% of their normal-mode value
-after 61 us (tt) to 67 us (slow and fast), against the 20 us of the plan. The
+after 67 us (tt, slow) to 72 us (fast), against the 20 us of the plan
+(divider, every corner). The
 averaging time constant at 3.9 nA is about 2.2 pF x 37 mV / 3.9 nA = 20 us,
 and the fall from 1 uA takes 2.4 of them. The 2 pF floor on the diode node
 (DR4) sets it. The tester goes from reset to test mode, which settles in 15
@@ -60,20 +61,34 @@ settling inside 20 us; it does not move the normal-mode figure.
 5 Gain loss of 2.6 to 3.1% at full swing
 ----------------------------------------
 
-The swing bench loses 3.1% (tt), 2.7% (slow) and 2.6% (fast) of the 20 kHz
+The swing bench loses 3.1% (tt), 2.7% (slow) and 2.5% (fast) of the 20 kHz
 gain at 0.3 V differential peak, against the 1% target. The loss is the same
 without input offset, and the injectors keep 0.41 V or more of source-drain
-voltage, so it is not the headroom case of DR3. Each servo input sees the
-whole 0.15 V output swing, far beyond its few n UT of linear range, so its
-correction current slews at the tail current over four. A slew-limited
-triangle of I/(4 f Cc) on the injector gate gives about 2.8% of the output at
-20 kHz, which matches. The fix is a linear range or a low-pass filter at the
-servo inputs; it is not done yet and the swing row stays pending.
+voltage, so it is not the headroom case of DR3.
 
-6 Divider copy 13% high
------------------------
+A sweep of the tone at tt (swing deck with more amplitudes, normal-mode tails)
+gave losses of 0.09%, 0.70%, 1.8% and 2.5% at 0.03, 0.1, 0.2 and 0.3 V peak,
+against a 3 mV tone. At 3 mV the injector gate carries an in-phase component
+of -0.36% of the output, and k R/2 of about 13.8 turns it into 5% of positive
+feedback. At 0.3 V the servo input pair is driven far past its linear range,
+the component falls to -0.17%, and the boost to 2.3%. The difference is the
+loss. The in-phase part comes from the servo's first-stage mirror poles near
+20 kHz (nanoamp diodes of 100 um2), which add about 45 degrees of lag to the
+integrator at the signal band.
 
-pc_bias delivers 1.128 uA (tt) to the divider instead of 1 uA, so the test-mode
-tails carry 71 nA against 62.5 nA. The divider's own error is under 1%, but the
-copy's error uses most of the 15% budget before mismatch. The copy's drain sits
-at a different voltage from its diode. Not fixed yet.
+Moving those poles well above 20 kHz (smaller mirror devices) would shrink
+the in-phase part, at the cost of servo offset; a filter ahead of the servo
+inputs costs phase margin in reset and test mode. Neither is done yet, and
+the swing row stays pending.
+
+6 Divider tails 13% high
+------------------------
+
+The divider bench first gave test-mode tails of 71 nA against 62.5 nA (tt),
+and 16% high at fast against D x 1 uA, while its own error against the copy
+it received was under 1%. Two causes added up. The bench's 50 MOhm across the
+1 uA reference added 2.6 V / 50 MOhm, about 5%, and pc_bias's first mirror
+(2 um long) carried 3.23 uA instead of 3 uA, since its drain sits 1.5 V above
+its diode's. The benches now give the reference 1 GOhm, and XMN0 and XMN1 are
+8 um long. The tails then read 3.1% (test) and 3.4% (normal) high at fast,
+against D x 1 uA (divider, fast).
