@@ -35,7 +35,7 @@ the whole ``signoff run`` where the column says CI.
      - R/2 with an uncascoded injector leaves 43.5 dB at the fast corner.
      - fatal
      - R/2 of 300 kOhm, cascoded loads, long-channel injectors.
-     - ac at fast, 47.9 dB; rows gain and function (CI).
+     - ac at fast, 47.1 dB; rows gain and function (CI).
    * - DR3
      - At 0 C the injector needs 33 uA and runs into triode on positive
        peaks.
@@ -54,7 +54,8 @@ the whole ``signoff run`` where the column says CI.
      - The steered node matches the filter node in one mode only.
      - serious
      - Matched PMOS common-gate devices after each switch hold the steered
-       node within 1.2 mV in both states and modes.
+       node within 1.2 mV in both states and modes at the corners, and
+       within 5.4 mV under mismatch.
      - divider bench (iin_shift_mv); pulse bench, rows pulse_skew_rise and
        pulse_skew_fall (CI).
    * - DR6
@@ -94,4 +95,7 @@ the whole ``signoff run`` where the column says CI.
      - moderate
      - The pre-check allows 5 mV per output without mismatch and 15 mV per
        output in mismatch runs; the 25 mV row is unchanged.
-     - tests/test_tester_post.py; row test_offset_mc (CI).
+     - tests/test_tester_post.py; rows precheck, precheck_mc and
+       test_offset_mc (CI). In the CI run of
+       commit ec7f377, three of the ten samples read 5.0 to 5.7 mV at the
+       pre-check and would have been voided by a 5 mV check.

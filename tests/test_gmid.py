@@ -1,11 +1,11 @@
-"""tools/gmid.py against tables with a known answer; no test runs ngspice.
-
-tests/cases/gmid_synthetic/sg13_hv_nmos_tt.csv has, at W = 10 um and L = 1 and 4 um:
-    gm/ID = 30 - 10 vgs    id = 1e-18/L exp(30 vgs - 5 vgs^2)
-    gm/gds = 50 L          ft = 1e8 exp(vgs) / L^2
-so gm/ID = 20 falls at vgs = 1, gm/ID = 14 at vgs = 1.6, and between the lengths the
-log-L interpolation is exact for id/W, gm/gds and ft.
-"""
+# ------------------------------------------------------------------------------
+# test_gmid.py             gm/ID lookups against a known table
+# ------------------------------------------------------------------------------
+# The synthetic table at W = 10 um and L = 1 and 4 um follows
+#     gm/ID = 30 - 10 vgs    id = 1e-18/L exp(30 vgs - 5 vgs^2)
+#     gm/gds = 50 L          ft = 1e8 exp(vgs) / L^2
+# so gm/ID = 20 falls at vgs = 1 and 14 at vgs = 1.6, and the log-L
+# interpolation is exact for id/W, gm/gds and ft.
 import math
 import sys
 from pathlib import Path

@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
-"""gm/ID sizing tables of the SG13G2 hv MOS devices, and lookups in them.
-
+# ------------------------------------------------------------------------------
+# gmid.py                  gm/ID tables of the hv MOS devices
+# ------------------------------------------------------------------------------
+"""usage:
     python3 tools/gmid.py build                             sweep both devices at tt, ss, ff
     python3 tools/gmid.py size DEVICE CORNER L_UM GM_ID ID  W, VGS, gm and gm/gds for a current
 
-A table, doc/gmid/DEVICE_CORNER.csv, holds for W = 10 um, ng = 1, |VDS| = 0.6 V, VSB = 0
-and |VGS| from 0 to 2 V the drain current and the small-signal gm, gds and cgg of the
-PSP device inside the kit's subcircuit; cgg is the intrinsic gate capacitance plus both
-overlaps, so ft = gm / (2 pi cgg) is PSP's own fug. PMOS voltages and currents are stored
-as magnitudes.
+Each table, doc/gmid/DEVICE_CORNER.csv, is taken at W = 10 um, ng = 1, |VDS| = 0.6 V
+and VSB = 0. PMOS voltages and currents are stored as magnitudes, and cgg includes
+both overlaps.
 """
 import math
 import os
