@@ -44,7 +44,7 @@ after the supplies and the reference are valid; the start-up bench settles in
 
 ## 2 Results
 
-The figures below are from the CI run of commit ec7f377 on a clean clone
+The figures below are from the CI run of commit ff770ce on a clean clone
 (`signoff run signoff/purecouple.toml`, 2026-12-25, SIGNOFF OPEN). Every figure
 is from the schematic, with estimated wire loads; nothing is drawn yet, so the
 gain and bandwidth rows, which the specification sets for the extracted core,
@@ -78,7 +78,7 @@ signoff/pending with their causes in doc/failures.rst.
 |---|---|---|---|---|---|
 | stability_reset | Servo phase margin with the 1 uA reset tail | at least 30 deg | 39.2 deg | fast | met |
 | precheck | Outputs from vcm before the offset step | at most 5 mV | 2.15 mV | fast | met |
-| precheck_mc | The same, 10 mismatch samples | at most 15 mV | 5.71 mV | tt | met |
+| precheck_mc | The same, 10 mismatch samples | at most 15 mV | 5.71 mV | tt, sample 3 | met |
 | divider_test | Test-mode tail against 62.5 nA | within 15% | +3.1% | fast | met |
 | divider_normal | Normal-mode tail against 3.9 nA | within 15% | +3.4% | fast | met |
 | divider_mc | Test-mode tail, 10 mismatch samples | within 15% | +5.5% | tt, sample 2 | met |
@@ -121,11 +121,12 @@ signoff/pending.
 ## 4 Run time
 
 The typical tester run (power-up, 150 us of reset, 600 us of test mode and
-250 us of normal mode) took 275.7 s of transient analysis time as ngspice reports
+250 us of normal mode) took 276.7 s of transient analysis time as ngspice reports
 it, on one thread, against a budget of 10 minutes. The whole CI run on a clean clone
-(`.ci/run`, commit ec7f377) took 18 min 11 s of wall time and 93 min of CPU
-time on 8 cores, against a target of 30 minutes; the planted fault's three
-loop runs took 500 s of it.
+with an empty HOME (`.ci/run`, commit ff770ce) took 20 min 11 s of wall time
+and 98 min of CPU time on 8 cores, against a target of 30 minutes. The planted
+fault's three loop runs take about 500 s of it, because the loops it breaks
+ring through the 100 ms operating-point transient.
 
 ## 5 Documents
 
