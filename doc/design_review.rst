@@ -5,13 +5,14 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time from the
-specification and the plan alone. The first review found DR1 to DR7, and the
-plan was fixed before any block was drawn up. The second review gave three
-cases, R1 to R3, after the first benches existed. The table gives each failing
-case, its severity, the fix or the reason for none, and the test or run that
-covers it. Runs are ``signoff sim`` of the schematic at the corner named, or
-the whole ``signoff run`` where the column says CI.
+The plan was reviewed before design work from the specification and the plan
+alone. That review found DR1 to DR7, and the plan was fixed before any block
+was sized. A second review, also made by reading the plan and the
+specification, gave three more cases, R1 to R3, which were then checked
+against the first benches. The table gives each failing case, its severity,
+the fix or the reason for none, and the test or run that covers it. Runs are
+``signoff sim`` of the schematic at the corner named, or the whole
+``signoff run`` where the column says CI.
 
 .. list-table::
    :header-rows: 1

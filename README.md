@@ -125,8 +125,7 @@ The typical tester run (power-up, 150 us of reset, 600 us of test mode and
 it, on one thread, against a budget of 10 minutes. The whole CI run on a clean clone
 with an empty HOME (`.ci/run`, commit ff770ce) took 20 min 11 s of wall time
 and 98 min of CPU time on 8 cores, against a target of 30 minutes. The planted
-fault's three loop runs take about 500 s of it, because the loops it breaks
-ring through the 100 ms operating-point transient.
+fault's three loop runs took about 500 s of it.
 
 ## 5 Documents
 
