@@ -27,9 +27,16 @@ XBIAS  iref vcm vcasn vcasp vbp vtail vbn iout vdd vss                pc_bias
 VIIN   iout  iin     0
 XDIV   iin phi phib itail1 itail2 vdd vss                             pc_divider
 
-* ---- servo tail nodes ----------------------------------------------------------
-VT1    itail1 0      1.4
-VT2    itail2 0      1.4
+* ---- servo pairs at balance as the tail loads ----------------------------------
+* Each stand-in is one servo's input pair with both gates at vcm, so the tail
+* node moves as it does in pc_servo. VT1 and VT2 only read the current.
+VREF   vref   0      {0.6*vdd}
+VT1    vdd    drain1 0
+VT2    vdd    drain2 0
+XSP1   drain1 vref   itail1 vss  sg13_hv_nmos  w=40u  l=5u  ng=4
+XSP2   drain2 vref   itail2 vss  sg13_hv_nmos  w=40u  l=5u  ng=4
+CWT1   itail1 vss    10f
+CWT2   itail2 vss    10f
 
 * ---- level shifter load estimate -----------------------------------------------
 CPHI   phi   vss     10f
@@ -41,8 +48,8 @@ option method=gear reltol=1e-4
 save i(viin) i(vt1) i(vt2) v(iin)
 tran 0.1n 295u 0 20n
 
-let tail1 = -i(vt1)
-let tail2 = -i(vt2)
+let tail1 = i(vt1)
+let tail2 = i(vt2)
 let source = i(viin)
 
 * ---- reset ---------------------------------------------------------------------
@@ -51,7 +58,7 @@ meas tran tail2_reset_a  avg tail2 from=8u to=10u
 
 * ---- test mode, 64 periods ending at the last test pulse -----------------------
 * Ripple windows skip the 20 ns pulse and 10 ns after it, where the edges put
-* spikes of a few aC into the ideal drain sources.
+* spikes of a few aC through the tail loads.
 meas tran iin_test_a        avg source from=49.36u to=69.84u
 meas tran tail1_test_a      avg tail1  from=49.36u to=69.84u
 meas tran tail2_test_a      avg tail2  from=49.36u to=69.84u

@@ -27,7 +27,7 @@ XBIAS  iref vcm vcasn vcasp vbp vtail vbn iout vdd vss                      pc_b
 XGAIN  inp inn outp outn gatep gaten vcm vcasn vcasp vbp vtail vdd vss      pc_gain
 XSP    outp vcm servop itail1 vbn vdd vss                                   pc_servo
 XSN    outn vcm servon itail2 vbn vdd vss                                   pc_servo
-VIOUT  iout  0       1.0
+XMI    vss   vss     iout  vdd   sg13_hv_pmos  w=2u   l=1u   ng=1   $ the divider's dump path
 
 * One-sided injection excites both modes. The halves are symmetric, so the
 * differential and common-mode returns separate into sums and differences.

@@ -28,7 +28,7 @@ XMT2   itail2 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
 * ---- device under test ---------------------------------------------------------
 XBIAS  iref vcm vcasn vcasp vbp vtail vbn iout vdd vss                pc_bias
 XCORE  inp inn outp outn vcm vcasn vcasp vbp vtail vbn itail1 itail2 vdd vss  pc_core
-VIOUT  iout  0       1.0
+XMI    vss   vss     iout  vdd   sg13_hv_pmos  w=2u   l=1u   ng=1   $ the divider's dump path
 
 * ---- loads ---------------------------------------------------------------------
 CLP    outp  vss     {cload}

@@ -36,7 +36,7 @@ XMT2   itail2 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
 * ---- device under test ---------------------------------------------------------
 XBIAS  iref vcm vcasn vcasp vbp vtail vbn iout vdd vss                pc_bias
 XCORE  inp inn outp outn vcm vcasn vcasp vbp vtail vbn itail1 itail2 vdd vss  pc_core
-VIOUT  iout  0       1.0
+XMI    vss   vss     iout  vdd   sg13_hv_pmos  w=2u   l=1u   ng=1   $ the divider's dump path
 
 * ---- loads ---------------------------------------------------------------------
 CLP    outp  vss     {cload}
@@ -67,9 +67,8 @@ set offset_n = "$&offset_side"
 * transient decays over the first cycles, so only the last full cycle is
 * measured. Means are removed before the products because the input carries
 * the 30 mV offset. A tone at 1/100 of the swing gives the transient's own
-* small-signal gain, which differs from the ac figure by up to 0.6 %. The
-* difference is linear and comes with the servo loop: the gain stage with its
-* gates held agreed with ac to 0.001 % at tt.
+* small-signal gain, which can differ from the ac figure by a few tenths of a
+* percent, so compression_pct is printed beside gain_loss_pct.
 foreach peak 0.003 0.3
   let amplitude = $peak / (2 * $gain_small)
   let amplitude_n = -amplitude

@@ -5,7 +5,7 @@
 
 * ---- reference diode -----------------------------------------------------------
 XMN0   iref  iref   vss   vss   sg13_hv_nmos  w=8u   l=8u  ng=1       $ 1 uA, long so its copy ignores VDS
-XMN1   vcasp iref   vss   vss   sg13_hv_nmos  w=24u  l=8u  ng=3       $ 3 uA into the pmos diode, 1.5 V more VDS
+XMN1   vcasp iref   vss   vss   sg13_hv_nmos  w=24u  l=8u  ng=3       $ 3 uA, long as its VDS is 1.5 V above XMN0's
 
 * ---- pmos diode and cascode drop -----------------------------------------------
 * The load fingers see IR1 of drain-source voltage, so R1 sets their headroom.
@@ -15,7 +15,7 @@ XR1    vbp   vcasp  vss   rppd  w=1u  l=450u  b=0                  $ 117 kOhm, 0
 * ---- nmos cascode bias ---------------------------------------------------------
 XMP2   vcasn vbp    vdd   vdd   sg13_hv_pmos  w=30u  l=2u  ng=3       $ 3 uA
 XR2    vcasn nc1    vss   rppd  w=1u  l=833u  b=0                  $ 217 kOhm, 0.65 V at 3 uA
-XMN3   nc1   nc1    nc2   vss   sg13_hv_nmos  w=6u   l=2u  ng=3       $ stacked diodes, vcasn near 2.0 V
+XMN3   nc1   nc1    nc2   vss   sg13_hv_nmos  w=6u   l=2u  ng=3       $ stacked diodes, vcasn near 2.3 V at tt
 XMN2   nc2   nc2    vss   vss   sg13_hv_nmos  w=6u   l=2u  ng=3
 
 * ---- tail and servo second-stage diodes ----------------------------------------

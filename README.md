@@ -40,7 +40,8 @@ The top level `purecouple` (blocks/purecouple.spice) has the ports below.
 Reset is the start-up mode. While rst_n is low the pulse stays high, both servo
 tails carry 1 uA and the outputs settle at vcm. Reset must be held for 150 us
 after the supplies and the reference are valid; the start-up bench settles in
-52 us at worst, with the injector gates starting from either rail.
+52 us at worst, with the injector gates starting from either rail (CI run of
+commit ff770ce).
 
 ## 2 Results
 
