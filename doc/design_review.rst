@@ -36,15 +36,15 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - R/2 with an uncascoded injector leaves 43.5 dB at the fast corner.
      - fatal
      - R/2 of 300 kOhm, cascoded loads, long-channel injectors.
-     - ac at fast, 47.1 dB in the CI run of commit ff770ce; rows gain and
+     - ac at fast, 47.1 dB in the CI run of commit 19fb3ff; rows gain and
        function (CI).
    * - DR3
      - At 0 C the injector needs 33 uA and runs into triode on positive
        peaks.
      - serious
      - Rdeg of 17.5 kOhm sized at wcs and 0 C.
-     - swing bench at every corner. In the CI run of commit ff770ce the
-       injectors keep 0.45 V or more, but the gain loss is 2.5 to 3.1% from
+     - swing bench at every corner. In the CI run of commit 19fb3ff the
+       injectors keep 0.45 V or more, but the gain loss is 2.6 to 3.0% from
        another cause (failures, section 5); row swing is pending.
    * - DR4
      - The divider averages the diode's gate voltage and gives 1.5 nA.
@@ -57,7 +57,7 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - serious
      - Matched PMOS common-gate devices after each switch hold the steered
        node within 1.2 mV in both states and modes at the corners, and
-       within 5.4 mV under mismatch (divider, CI run of commit ff770ce).
+       within 5.4 mV under mismatch (divider, CI run of commit 19fb3ff).
      - divider bench (iin_shift_mv); pulse bench, rows pulse_skew_rise and
        pulse_skew_fall (CI).
    * - DR6
@@ -90,7 +90,7 @@ the fix or the reason for none, and the test or run that covers it. Runs are
        after the supplies are valid. The start-up bench releases the
        injector gates from either rail.
      - startup bench at every corner, worst 52 us (slow), and reset margin
-       39.2 degrees at worst (fast), both in the CI run of commit ff770ce;
+       39.2 degrees at worst (fast), both in the CI run of commit 19fb3ff;
        rows startup and stability_reset (CI).
    * - R3
      - The tester's 5 mV pre-check rejects 87% of ten-sample mismatch runs

@@ -19,8 +19,8 @@ then falls back to a transient operating point that stops after 10 us, long
 before a servo slewing at 12.5 V/ms (reset) or 49 V/s (normal) has closed its
 loop, and reports that state as the operating point. Every bench that solves an
 operating point with the servos closed now runs ``optran 0 0 0 10u 100m 0``, a
-100 ms pseudo-transient. The slow corner then gives 49.5 dB and 189 kHz (ac,
-CI run of commit ff770ce).
+100 ms pseudo-transient. The slow corner then gives 49.6 dB and 189 kHz (ac,
+CI run of commit 19fb3ff).
 
 2 Logic and analog time out of step
 -----------------------------------
@@ -30,8 +30,8 @@ reversal from the Icarus shim from the first test-mode pulse on (a
 ``signoff sim`` at tt, stopped by hand). d_cosim
 cannot step back, and a step that crossed a pulse edge was cut back past the
 logic's own time. The tester limits the step to 10 ns and the pulse bench to
-1 ns. None of the tester runs of the CI runs of commits ec7f377 and ff770ce
-logged the error.
+1 ns. None of the tester runs in the CI runs of commits ec7f377, ff770ce and
+19fb3ff logged the error.
 
 3 Time step too small at pulse edges
 ------------------------------------
@@ -45,7 +45,8 @@ Gear and trap failed on different samples, and 100 nF of bypass, itl4=100 or a 1
 source for the logic pulse only moved the failure (scratch reruns of the
 failing samples). The cause inside the solver was not found. With 1 mOhm at
 the supply and the trapezoidal rule, all ten samples at tt ran through in a
-``signoff sim`` and again in the CI runs of commits ec7f377 and ff770ce.
+``signoff sim`` and again in the CI runs of commits ec7f377, ff770ce and
+19fb3ff.
 XSPICE also cuts trtol to 1 when A devices are present; ``xtrtol=7`` restores
 the default, which cut a 120 us scratch trial from 67 s to 35 s with the
 output offset unchanged to 0.3 uV.
@@ -55,7 +56,7 @@ output offset unchanged to 0.3 uV.
 
 After reset release the divider's tails reach 10% of their normal-mode value
 after 36 us (tt) to 41 us (slow, fast), against the 20 us of the plan
-(divider, ``signoff sim`` at each corner). The bench first held each tail at
+(divider, CI run of commit 19fb3ff). The bench first held each tail at
 1.4 V with an ideal source and read 67 to 72 us (CI run of commit ff770ce);
 it now loads each tail with a stand-in for the servo pair, as in pc_servo. The
 averaging time constant at 3.9 nA is about 2.2 pF x 37 mV / 3.9 nA = 20 us,
@@ -66,12 +67,12 @@ Splitting the ripple filter in two kept the test-mode settling within 20 us
 but does not move the normal-mode figure, and no change aimed at it has been
 tried yet. The row divider_settle_normal stays pending.
 
-5 Gain loss of 2.5 to 3.1% at full swing
+5 Gain loss of 2.6 to 3.0% at full swing
 ----------------------------------------
 
-The swing bench loses 3.1% (tt), 2.7% (slow) and 2.5% (fast) of the 20 kHz
+The swing bench loses 3.0% (tt), 2.7% (slow) and 2.6% (fast) of the 20 kHz
 gain at 0.3 V differential peak, against the 1% target (CI run of commit
-ff770ce). The loss is the same
+19fb3ff). The loss is the same
 without input offset (a ``signoff sim`` at tt), and the injectors keep 0.45 V
 or more of source-drain voltage, so it is not the headroom case of DR3.
 
@@ -100,8 +101,8 @@ it received was under 1%. Two causes added up. The bench's 50 MOhm across the
 1 uA reference added 2.6 V / 50 MOhm, about 5%, and pc_bias's first mirror
 (2 um long) carried 3.23 uA instead of 3 uA, since its drain sits 1.5 V above
 its diode's. The benches now give the reference 1 GOhm, and XMN0 and XMN1 are
-8 um long. The tails then read 3.1% (test) and 3.4% (normal) high at fast,
-against D x 1 uA (divider, CI run of commit ff770ce).
+8 um long. The tails then read 3.1% (test) and 3.5% (normal) high at fast,
+against D x 1 uA (divider, CI run of commit 19fb3ff).
 
 7 Offset read during the tone
 -----------------------------

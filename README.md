@@ -41,11 +41,11 @@ Reset is the start-up mode. While rst_n is low the pulse stays high, both servo
 tails carry 1 uA and the outputs settle at vcm. Reset must be held for 150 us
 after the supplies and the reference are valid; the start-up bench settles in
 52 us at worst, with the injector gates starting from either rail (CI run of
-commit ff770ce).
+commit 19fb3ff).
 
 ## 2 Results
 
-The figures below are from the CI run of commit ff770ce on a clean clone
+The figures below are from the CI run of commit 19fb3ff on a clean clone
 (`signoff run signoff/purecouple.toml`, 2026-12-25, SIGNOFF OPEN). Every figure
 is from the schematic, with estimated wire loads; nothing is drawn yet, so the
 gain and bandwidth rows, which the specification sets for the extracted core,
@@ -56,16 +56,16 @@ psrr).
 
 | Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| gain | Differential gain at 20 kHz, 2 pF a side | at least 44 dB | 47.08 dB | fast | met |
-| bandwidth | Upper -3 dB frequency, 2 pF a side | at least 150 kHz | 189.4 kHz | slow | met |
+| gain | Differential gain at 20 kHz, 2 pF a side | at least 44 dB | 47.13 dB | fast | met |
+| bandwidth | Upper -3 dB frequency, 2 pF a side | at least 150 kHz | 189.5 kHz | slow | met |
 | stability | Servo phase margin, normal and test mode | at least 45 deg | 76.8 deg | fast | met |
 | function_typ | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | 48.28 dB | tt | met |
 | function | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | 46.87 dB | fast | met |
 | test_offset | Output offset 500 us after 20 mV, test mode | at most 25 mV | 0.003 mV | fast | met |
 | test_offset_mc | The same, 10 mismatch samples | at most 25 mV | 7.77 mV | tt, sample 10 | met |
 | supply_current | Analog supply current, normal mode | at most 200 uA | 115.8 uA | tt | met |
-| psrr | Input-referred PSRR at 10 kHz | at least 46 dB | 96.7 dB | fast, sample 10 | met |
-| noise | Input-referred noise, 1 to 100 kHz (estimate) | at most 15 uV | 5.79 uV | fast | met (stretch) |
+| psrr | Input-referred PSRR at 10 kHz | at least 46 dB | 96.9 dB | fast, sample 10 | met |
+| noise | Input-referred noise, 1 to 100 kHz (estimate) | at most 15 uV | 5.78 uV | fast | met (stretch) |
 | spur | Input-referred spur at the pulse rate | at most 100 uV | 0.012 uV | fast | met (stretch) |
 | hp_corner | Normal-mode high-pass corner (model) | 0.4 to 2.5 kHz |  |  | pending, model not built |
 | model_gain | Model gain against the transistors | at most 0.5 dB |  |  | pending, model not built |
@@ -81,16 +81,16 @@ signoff/pending with their causes in doc/failures.rst.
 | precheck | Outputs from vcm before the offset step | at most 5 mV | 2.15 mV | fast | met |
 | precheck_mc | The same, 10 mismatch samples | at most 15 mV | 5.71 mV | tt, sample 3 | met |
 | divider_test | Test-mode tail against 62.5 nA | within 15% | +3.1% | fast | met |
-| divider_normal | Normal-mode tail against 3.9 nA | within 15% | +3.4% | fast | met |
-| divider_mc | Test-mode tail, 10 mismatch samples | within 15% | +5.5% | tt, sample 2 | met |
-| divider_ripple | Peak ripple of a normal-mode tail | at most 5% | 3.8% | fast | met |
-| divider_settle_test | Tail settling after reset, test mode | at most 20 us | 18.6 us | slow | met |
-| divider_settle_normal | Tail settling after reset, normal mode | at most 20 us | 71.7 us | fast | missed, pending |
+| divider_normal | Normal-mode tail against 3.9 nA | within 15% | +3.5% | fast | met |
+| divider_mc | Test-mode tail, 10 mismatch samples | within 15% | +5.3% | tt, sample 2 | met |
+| divider_ripple | Peak ripple of a normal-mode tail | at most 5% | 3.3% | fast | met |
+| divider_settle_test | Tail settling after reset, test mode | at most 20 us | 17.6 us | slow | met |
+| divider_settle_normal | Tail settling after reset, normal mode | at most 20 us | 41.0 us | slow | missed, pending |
 | pulse_width | Pulse width change through pc_lshift | at most 0.5 ns | 0.024 ns | slow | met |
 | pulse_skew_rise, _fall | Gap between phi and phib | at most 0.3 ns | 0.064 ns | fast | met |
 | pulse_reset | Pulse high through reset | high | high | every corner | met |
 | junction_area | Drain capacitance with computed junction areas | at least 3.5 fF | 4.05 fF | fast | met |
-| swing | Gain loss at 0.3 V peak, 30 mV offset | at most 1% | 3.06% | tt | missed, pending |
+| swing | Gain loss at 0.3 V peak, 30 mV offset | at most 1% | 3.03% | tt | missed, pending |
 | startup | Settling in reset from either rail | at most 150 us | 52.2 us | slow | met |
 
 ## 3 Running it
@@ -122,11 +122,11 @@ signoff/pending.
 ## 4 Run time
 
 The typical tester run (power-up, 150 us of reset, 600 us of test mode and
-250 us of normal mode) took 276.7 s of transient analysis time as ngspice reports
+250 us of normal mode) took 280.8 s of transient analysis time as ngspice reports
 it, on one thread, against a budget of 10 minutes. The whole CI run on a clean clone
-with an empty HOME (`.ci/run`, commit ff770ce) took 20 min 11 s of wall time
-and 98 min of CPU time on 8 cores, against a target of 30 minutes. The planted
-fault's three loop runs took about 500 s of it.
+with an empty HOME (`.ci/run`, commit 19fb3ff) took 17 min 3 s of wall time
+and 90 min of CPU time on 8 cores, against a target of 30 minutes. The planted
+fault's three loop runs took 434 s of it.
 
 ## 5 Documents
 
