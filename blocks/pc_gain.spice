@@ -37,15 +37,4 @@ XMIN   outn  ctln   sn    sn    sg13_hv_pmos  w=200u  l=2u  ng=20
 * ---- shunt ---------------------------------------------------------------------
 XRSP   outp  vcm    vss   rppd  w=1u  l=1155u  b=0                 $ R/2 = 300 kOhm, 1155 squares
 XRSN   outn  vcm    vss   rppd  w=1u  l=1155u  b=0
-
-* ---- wire load estimates -------------------------------------------------------
-CWT    tail  vss  20f
-CWDP   dp    vss  20f
-CWDN   dn    vss  20f
-CWLP   lp    vss  10f
-CWLN   ln    vss  10f
-CWSP   sp    vss  5f
-CWSN   sn    vss  5f
-CWOP   outp  vss  50f
-CWON   outn  vss  50f
 .ends pc_gain

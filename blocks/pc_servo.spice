@@ -24,12 +24,4 @@ XMN2   out   vbn    vss   vss   sg13_hv_nmos  w=4u   l=2u  ng=2       $ 2 units 
 * ---- miller compensation -------------------------------------------------------
 XCC    out   z      cap_cmim  w=115u  l=116u                       $ 20 pF
 XRZ    z     x      vss   rppd  w=1u  l=154u  b=0                  $ 40 kOhm, about 1.7/gm2, zero in the left half plane
-
-* ---- wire load estimates -------------------------------------------------------
-CWDA   da    vss  5f
-CWDB   db    vss  5f
-CWX    x     vss  5f
-CWY    y     vss  5f
-CWO    out   vss  20f
-CWT    itail vss  10f
 .ends pc_servo
