@@ -2,8 +2,12 @@
 # Makefile                 purecouple benches, tests and builds
 # ------------------------------------------------------------------------------
 CONFIG  := signoff/purecouple.toml
+CORE    := signoff/pc_core.toml
 SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+GDS     := build/gds/pc_core.gds
+RUN     ?= the work tree
 MODE    ?= normal
 VVP     := build/logic/pc_pulse.vvp
 SOURCES := logic/pc_pulse.sv logic/pc_pulse_cosim.sv
@@ -16,7 +20,7 @@ else
   $(error MODE must be normal or test, not '$(MODE)')
 endif
 
-.PHONY: typ corners mc tester test logic gmid signoff core model layout clean
+.PHONY: typ corners mc tester test logic gmid signoff gds core plot crossings model clean
 
 # ---- whole circuit -------------------------------------------------------------
 typ: logic
@@ -37,8 +41,26 @@ mc: logic
 	$(SIM) divider --corner tt --samples 10
 	$(SIM) tester --corner tt --samples 10
 
-signoff: logic
+signoff: logic gds
 	signoff run $(CONFIG)
+	signoff run $(CORE)
+
+# ---- drawn core ----------------------------------------------------------------
+gds: $(GDS)
+
+$(GDS): layout/pc_core.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: PYTHON_EXE names no Python with klayout" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/pc_core.py
+
+core: gds
+	signoff run $(CORE)
+
+plot: gds
+	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/pc_core_layout.png
+
+# ---- crossings of the ranges, outside CI ---------------------------------------
+crossings: logic gds
+	$(PYTHON) tools/crossings.py --run-name "$(RUN)"
 
 # ---- logic ---------------------------------------------------------------------
 logic: $(VVP)
@@ -55,7 +77,7 @@ gmid:
 	$(PYTHON) tools/gmid.py build
 
 # ---- parts not built yet -------------------------------------------------------
-core model layout:
+model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

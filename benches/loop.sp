@@ -2,43 +2,22 @@
 * ------------------------------------------------------------------------------
 * loop.sp                  servo loop gain in each tail mode
 * ------------------------------------------------------------------------------
-.include blocks/pc_gain.spice
-
-* ---- supplies and reference ----------------------------------------------------
-VDD    vdd_src 0     {vdd}
-RDD    vdd_src vdd   1
-VSS    vss   0       0
-IREF   vdd   iref    1u
-RREF   vdd   iref    1g
+.include blocks/pc_core.spice
+.include benches/small_signal.inc
 
 * ---- input at its common mode through the sensor resistance --------------------
 VCM    cm    0       1.6
 RSP    cm    inp     1k
 RSN    cm    inn     1k
 
-* ---- servo tails through a copy of the divider's output mirror -----------------
-IDIV   vdd   ndiv    3.906n
-XMD    ndiv  ndiv    vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
-XMT1   itail1 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
-XMT2   itail2 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
-
 * ---- device under test, loops broken at the injector gates ---------------------
-XBIAS  iref vcm vcasn vcasp vbp vtail vbn iout vdd vss                      pc_bias
-XGAIN  inp inn outp outn gatep gaten vcm vcasn vcasp vbp vtail vdd vss      pc_gain
-XSP    outp vcm servop itail1 vbn vdd vss                                   pc_servo
-XSN    outn vcm servon itail2 vbn vdd vss                                   pc_servo
-XMI    vss   vss     iout  vdd   sg13_hv_pmos  w=2u   l=1u   ng=1   $ the divider's dump path
+XCORE  inp inn outp outn gatep gaten servop servon vcm vcasn vcasp vbp vtail vbn
++      itail1 itail2 vdd vss  pc_core
 
 * One-sided injection excites both modes. The halves are symmetric, so the
 * differential and common-mode returns separate into sums and differences.
 VINJP  gatep servop  dc 0 ac 1
 VINJN  gaten servon  dc 0
-
-* ---- loads and wiring ----------------------------------------------------------
-CLP    outp  vss     {cload}
-CLN    outn  vss     {cload}
-CWCP   gatep vss     30f
-CWCN   gaten vss     30f
 
 .control
 set num_threads=1

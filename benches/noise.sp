@@ -3,13 +3,7 @@
 * noise.sp                 input-referred noise estimate
 * ------------------------------------------------------------------------------
 .include blocks/pc_core.spice
-
-* ---- supplies and reference ----------------------------------------------------
-VDD    vdd_src 0     {vdd}
-RDD    vdd_src vdd   1
-VSS    vss   0       0
-IREF   vdd   iref    1u
-RREF   vdd   iref    1g
+.include benches/small_signal.inc
 
 * ---- input, 1.6 V common mode through the sensor resistance --------------------
 VCM    cm    0       1.6
@@ -18,21 +12,9 @@ VIN    sn    cm      dc 0
 RSP    sp    inp     1k
 RSN    sn    inn     1k
 
-* ---- servo tails at the divider's normal-mode current --------------------------
-* A copy of the divider's output mirror sets the tails' source impedance.
-IDIV   vdd   ndiv    3.906n
-XMD    ndiv  ndiv    vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
-XMT1   itail1 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
-XMT2   itail2 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
-
-* ---- device under test ---------------------------------------------------------
-XBIAS  iref vcm vcasn vcasp vbp vtail vbn iout vdd vss                pc_bias
-XCORE  inp inn outp outn vcm vcasn vcasp vbp vtail vbn itail1 itail2 vdd vss  pc_core
-XMI    vss   vss     iout  vdd   sg13_hv_pmos  w=2u   l=1u   ng=1   $ the divider's dump path
-
-* ---- loads ---------------------------------------------------------------------
-CLP    outp  vss     {cload}
-CLN    outn  vss     {cload}
+* ---- device under test, loops closed -------------------------------------------
+XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
++      itail1 itail2 vdd vss  pc_core
 
 .control
 set num_threads=1

@@ -3,13 +3,7 @@
 * psrr.sp                  supply rejection at 10 kHz
 * ------------------------------------------------------------------------------
 .include blocks/pc_core.spice
-
-* ---- supplies and reference ----------------------------------------------------
-VDD    vdd_src 0     dc {vdd} ac 0
-RDD    vdd_src vdd   1
-VSS    vss   0       0
-IREF   vdd   iref    1u
-RREF   vdd   iref    1g
+.include benches/small_signal.inc
 
 * ---- input, 1.6 V common mode through the sensor resistance --------------------
 VCM    cm    0       1.6
@@ -18,21 +12,9 @@ VIN    sn    cm      dc 0 ac -0.5
 RSP    sp    inp     1k
 RSN    sn    inn     1k
 
-* ---- servo tails at the divider's normal-mode current --------------------------
-* A copy of the divider's output mirror sets the tails' source impedance.
-IDIV   vdd   ndiv    3.906n
-XMD    ndiv  ndiv    vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
-XMT1   itail1 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
-XMT2   itail2 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
-
-* ---- device under test ---------------------------------------------------------
-XBIAS  iref vcm vcasn vcasp vbp vtail vbn iout vdd vss                pc_bias
-XCORE  inp inn outp outn vcm vcasn vcasp vbp vtail vbn itail1 itail2 vdd vss  pc_core
-XMI    vss   vss     iout  vdd   sg13_hv_pmos  w=2u   l=1u   ng=1   $ the divider's dump path
-
-* ---- loads ---------------------------------------------------------------------
-CLP    outp  vss     {cload}
-CLN    outn  vss     {cload}
+* ---- device under test, loops closed -------------------------------------------
+XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
++      itail1 itail2 vdd vss  pc_core
 
 .control
 set num_threads=1
@@ -40,20 +22,35 @@ set num_threads=1
 * The servo nodes need a long pseudo-transient for their operating point.
 optran 0 0 0 10u 100m 0
 
-* ---- differential gain ---------------------------------------------------------
-ac lin 1 10k 10k
-let gain = mag(v(outp) - v(outn))
-set gain = "$&gain"
+* ---- rejection at each corrected input offset --------------------------------
+* With an offset corrected the injectors carry unequal currents, so the halves
+* no longer cancel the supply. The worst of 0 and plus and minus 25 mV counts.
+let step = 0
+foreach offset 0 25e-3 -25e-3
+  let side = $offset / 2
+  let side_n = -side
+  alter @vip[dc] = side
+  alter @vin[dc] = side_n
+  alter @vip[acmag] = 0.5
+  alter @vin[acmag] = -0.5
+  alter @vdd[acmag] = 0
+  ac lin 1 10k 10k
+  let gain = mag(v(outp) - v(outn))
+  set gain_$&step = "$&gain"
+  alter @vip[acmag] = 0
+  alter @vin[acmag] = 0
+  alter @vdd[acmag] = 1
+  ac lin 1 10k 10k
+  let supply = mag(v(outp) - v(outn))
+  set supply_$&step = "$&supply"
+  let step = step + 1
+end
 
-* ---- supply to differential output ---------------------------------------------
-alter @vip[acmag] = 0
-alter @vin[acmag] = 0
-alter @vdd[acmag] = 1
-ac lin 1 10k 10k
-let supply = mag(v(outp) - v(outn))
-let gain_10k_db = 20 * log10($gain)
-let supply_10k_db = 20 * log10(supply)
-let psrr_db = gain_10k_db - supply_10k_db
-print gain_10k_db supply_10k_db psrr_db
+let psrr_0mv_db   = db($gain_0 / $supply_0)
+let psrr_p25mv_db = db($gain_1 / $supply_1)
+let psrr_n25mv_db = db($gain_2 / $supply_2)
+let gain_10k_db   = db($gain_0)
+let psrr_db = min(psrr_0mv_db, min(psrr_p25mv_db, psrr_n25mv_db))
+print gain_10k_db psrr_0mv_db psrr_p25mv_db psrr_n25mv_db psrr_db
 .endc
 .end

@@ -44,8 +44,8 @@ CWP    pulse     vss  10f
 * starts charged. Switches hold both gates at the rail until the ramp ends.
 VRAIL  rail      0    pwl(0 0 {t_ramp} {start_rail*vdd})
 VHOLD  hold      0    pwl(0 1 {t_ramp} 1 {t_ramp+10n} 0)
-SHP    xtop.xcore.ctlp  rail  hold  0  hold_switch
-SHN    xtop.xcore.ctln  rail  hold  0  hold_switch
+SHP    xtop.ctlp  rail  hold  0  hold_switch
+SHN    xtop.ctln  rail  hold  0  hold_switch
 .model hold_switch sw(vt=0.5 vh=0 ron=10 roff=1e14)
 
 .csparam t_stop={t_stop} t_step_max={t_step_max} t_ramp={t_ramp}
@@ -53,7 +53,7 @@ SHN    xtop.xcore.ctln  rail  hold  0  hold_switch
 .control
 set num_threads=1
 option method=gear
-save outp outn xtop.vcm xtop.xcore.ctlp xtop.xcore.ctln
+save outp outn xtop.vcm xtop.ctlp xtop.ctln
 
 * ---- gates from ground, then from the top rail ---------------------------------
 * A run whose outputs are not within 5 mV of vcm at its end defines no figure,
@@ -65,8 +65,8 @@ foreach rail 0 1
   let errp = abs(v(outp) - v(xtop.vcm))
   let errn = abs(v(outn) - v(xtop.vcm))
   let err = (errp + errn + abs(errp - errn)) / 2
-  meas tran gate_p_hold_v find v(xtop.xcore.ctlp) at=$&t_ramp
-  meas tran gate_n_hold_v find v(xtop.xcore.ctln) at=$&t_ramp
+  meas tran gate_p_hold_v find v(xtop.ctlp) at=$&t_ramp
+  meas tran gate_n_hold_v find v(xtop.ctln) at=$&t_ramp
   meas tran err_end find err at=$&t_stop
   if err_end < 5m
     meas tran settle when err=5m cross=last

@@ -3,6 +3,7 @@
 * swing.sp                 gain loss at full output swing
 * ------------------------------------------------------------------------------
 .include blocks/pc_core.spice
+.include benches/small_signal.inc
 
 * ---- tone and load -------------------------------------------------------------
 * No specification row sets cload on this bench, so it carries its own.
@@ -10,13 +11,6 @@
 .param cycles   = 10
 .param offset   = 30m
 .param cload    = 2p
-
-* ---- supplies and reference ----------------------------------------------------
-VDD    vdd_src 0     {vdd}
-RDD    vdd_src vdd   1
-VSS    vss   0       0
-IREF   vdd   iref    1u
-RREF   vdd   iref    1g
 
 * ---- input: 1.6 V common mode, 30 mV offset, 20 kHz tone ----------------------
 * The tone's amplitude is set in .control from the small-signal gain.
@@ -26,21 +20,9 @@ VIN    sn    cm      dc {-offset/2} ac -0.5  sin({-offset/2} 0 {f_tone})
 RSP    sp    inp     1k
 RSN    sn    inn     1k
 
-* ---- servo tails at the divider's normal-mode current --------------------------
-* A copy of the divider's output mirror sets the tails' source impedance.
-IDIV   vdd   ndiv    3.906n
-XMD    ndiv  ndiv    vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
-XMT1   itail1 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
-XMT2   itail2 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
-
-* ---- device under test ---------------------------------------------------------
-XBIAS  iref vcm vcasn vcasp vbp vtail vbn iout vdd vss                pc_bias
-XCORE  inp inn outp outn vcm vcasn vcasp vbp vtail vbn itail1 itail2 vdd vss  pc_core
-XMI    vss   vss     iout  vdd   sg13_hv_pmos  w=2u   l=1u   ng=1   $ the divider's dump path
-
-* ---- loads ---------------------------------------------------------------------
-CLP    outp  vss     {cload}
-CLN    outn  vss     {cload}
+* ---- device under test, loops closed -------------------------------------------
+XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
++      itail1 itail2 vdd vss  pc_core
 
 .csparam f_tone={f_tone} offset={offset}
 .csparam t_stop={cycles/f_tone} t_last={(cycles-1)/f_tone} t_max={0.005/f_tone}
@@ -105,8 +87,8 @@ meas tran out_peak_v max vd_abs from=$&t_last to=$&t_stop
 * ---- injector headroom ---------------------------------------------------------
 meas tran sp_v   find v(xcore.xgain.sp) at=0
 meas tran sn_v   find v(xcore.xgain.sn) at=0
-meas tran ctlp_v find v(xcore.ctlp)     at=0
-meas tran ctln_v find v(xcore.ctln)     at=0
+meas tran ctlp_v find v(ctlp)     at=0
+meas tran ctln_v find v(ctln)     at=0
 let vsd_p = v(xcore.xgain.sp) - v(outp)
 let vsd_n = v(xcore.xgain.sn) - v(outn)
 meas tran vsd_min_p_v min vsd_p from=$&t_last to=$&t_stop

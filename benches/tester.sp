@@ -6,68 +6,9 @@
 .include blocks/purecouple.spice
 .include blocks/pc_core.spice
 
-* ---- sequence ------------------------------------------------------------------
-* Reset covers the power-up and the minimum reset time of 150 us. Test is raised
-* before reset ends, so the test-mode pulses start at release, and is dropped
-* when the offset has been read.
-.param t_ramp    = 10u
-.param t_release = 160u
-.param t_check   = 260u
-.param t_step    = 260u
-.param t_read    = 760u
-.param t_tone    = 760u
-.param t_end     = 1010u
-.param edge      = 100n
-.param tone      = 0.5m
+* ---- supply feed ---------------------------------------------------------------
+* The specification's rows use a stiff feed; see doc/failures.rst, section 3.
+.param rsupply   = 1m
 
-* ---- offset and test level ----------------------------------------------------
-VOSP   op        cm   pwl(0 0 {t_step} 0 {t_step+edge} {vos/2})
-VOSN   on        cm   pwl(0 0 {t_step} 0 {t_step+edge} {-vos/2})
-VTST   test_a    0    pwl(0 1 {t_read} 1 {t_read+1n} 0)
-
-* ---- circuit, logic and loads -------------------------------------------------
-.include benches/whole_circuit.inc
-
-.csparam t_release={t_release} t_read={t_read} t_tone={t_tone} t_end={t_end}
-.csparam t_read0={t_read-5u} t_gain={t_tone+50u}
-
-.control
-set num_threads=1
-
-* reltol stays at its default. At 1e-4 the first edge out of the dac bridge
-* ends the run with a timestep too small inside pc_lshift.
-* XSPICE cuts trtol to 1, which doubles the run for no change in the figures.
-* With 1 ohm at the supply, gear and trap alike stopped one run in five with a
-* time step too small at a test-mode pulse. A stiff supply and trap ran every
-* sample through.
-option method=trap xtrtol=7
-save outp outn xtop.vcm inp inn vdd#branch
-
-* d_cosim can't step back. Steps above 10 ns let the analog solver retreat past
-* the logic after a pulse edge, and Icarus stops with a time reversal.
-tran 100n $&t_end 0 10n uic
-
-* ---- start-up and pre-check ----------------------------------------------------
-let errp = abs(v(outp) - v(xtop.vcm))
-let errn = abs(v(outn) - v(xtop.vcm))
-meas tran settle_p when errp=5m cross=last from=0 to=$&t_release
-meas tran settle_n when errn=5m cross=last from=0 to=$&t_release
-
-* ---- output offset, averaged over test-mode pulses ------------------------------
-let vout = v(outp) - v(outn)
-meas tran offset_avg avg vout from=$&t_read0 to=$&t_read
-let offset_mv = abs(offset_avg) * 1e3
-
-* ---- normal-mode supply current ------------------------------------------------
-meas tran idd_avg avg vdd#branch from=$&t_gain to=$&t_end
-let idd_ua = -idd_avg * 1e6
-let startup_outp_us = settle_p * 1e6
-let startup_outn_us = settle_n * 1e6
-print startup_outp_us startup_outn_us offset_mv idd_ua
-
-set wr_singlescale
-set wr_vecnames
-wrdata tester.dat v(outp) v(outn) v(xtop.vcm) v(inp) v(inn)
-rusage totiter tranpoints trantime
-.endc
+.include benches/tester_sequence.inc
 .end

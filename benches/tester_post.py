@@ -12,10 +12,12 @@ import numpy as np
 
 RECORD       = "tester.dat"
 SIGNALS      = ("outp", "outn", "vcm", "inp", "inn")
+SUPPLY       = "vdd"
 GRID_STEP    = 20e-9    # s
 MIN_PERIODS  = 2        # tone periods in the window
 STEP_PERIODS = 4        # samples per period of the highest fitted frequency
 MIN_TONE     = 1e-6     # V, input tone amplitude
+MIN_RIPPLE   = 1e-4     # V, supply sine amplitude
 LIMIT_MV     = 5.0
 LIMIT_MC_MV  = 15.0
 
@@ -41,9 +43,9 @@ def matches(signal, name):
     return bare(name) == signal
 
 
-def column_index(names):
+def column_index(names, signals):
     index = {}
-    for signal in SIGNALS:
+    for signal in signals:
         hits = [i for i, name in enumerate(names) if i > 0 and matches(signal, name)]
         if not hits:
             fail(f"no column for {signal} in header: {' '.join(names)}")
@@ -53,7 +55,7 @@ def column_index(names):
     return index
 
 
-def read_record(path):
+def read_record(path, signals=SIGNALS):
     if not path.is_file():
         fail(f"{path}: no such file")
     lines = path.read_text().splitlines()
@@ -65,7 +67,7 @@ def read_record(path):
     names = numbered[0][1].split()
     if names[0].lower() != "time":
         fail(f"{path}: header must start with time, found {names[0]}")
-    index = column_index(names)
+    index = column_index(names, signals)
 
     # rows
     rows = []
@@ -83,7 +85,7 @@ def read_record(path):
 
     # checks
     record = {"time": data[:, 0]}
-    record.update({signal: data[:, index[signal]] for signal in SIGNALS})
+    record.update({signal: data[:, index[signal]] for signal in signals})
     for signal, values in record.items():
         bad = np.flatnonzero(~np.isfinite(values))
         if bad.size:
@@ -107,9 +109,11 @@ def check_timing(time, args):
         fail(f"window {t0:g} to {t1:g} s is empty")
     if t0 < start or t1 > stop:
         fail(f"window {t0:g} to {t1:g} s outside the data, {start:g} to {stop:g} s")
-    if args.tone <= 0 or args.spur <= 0 or args.tone == args.spur:
-        fail(f"tone {args.tone:g} Hz and spur {args.spur:g} Hz must be positive and distinct")
-    lowest = min(args.tone, args.spur)
+    frequencies = fitted(args)
+    if min(frequencies) <= 0 or len(set(frequencies)) < len(frequencies):
+        fail("tone, spur and supply frequencies must be positive and distinct: "
+             + ", ".join(f"{frequency:g} Hz" for frequency in frequencies))
+    lowest = min(frequencies)
     if (t1 - t0) * lowest < MIN_PERIODS:
         fail(f"window {t1 - t0:g} s holds fewer than {MIN_PERIODS} periods of {lowest:g} Hz")
 
@@ -117,7 +121,7 @@ def check_timing(time, args):
     first = np.searchsorted(time, t0, side="right") - 1
     last = np.searchsorted(time, t1, side="left")
     largest = np.diff(time[first:last + 1]).max()
-    coarsest = 1 / (STEP_PERIODS * max(args.tone, args.spur))
+    coarsest = 1 / (STEP_PERIODS * max(frequencies))
     if largest > coarsest:
         fail(f"too few points: time step {largest:g} s in the window, at most {coarsest:g} s")
 
@@ -166,12 +170,21 @@ def tone_amplitudes(time, values, t0, t1, frequencies):
 # Main
 # ------------------------------------------------------------------------------
 
+def fitted(args):
+    frequencies = [args.tone, args.spur]
+    if args.supply is not None:
+        frequencies.append(args.supply)
+    return frequencies
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(description="tester figures from the transient record")
     parser.add_argument("--precheck-at", type=float, required=True, metavar="SECONDS")
     parser.add_argument("--window", type=float, nargs=2, required=True, metavar=("T0", "T1"))
     parser.add_argument("--tone", type=float, required=True, metavar="HZ")
     parser.add_argument("--spur", type=float, required=True, metavar="HZ")
+    parser.add_argument("--supply", type=float, metavar="HZ",
+                        help="frequency of a sine on vdd, fitted for supply rejection")
     return parser.parse_args(argv)
 
 
@@ -180,7 +193,8 @@ def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", "")
     if not folder:
         fail("SIGNOFF_DIR is not set")
-    record = read_record(Path(folder) / RECORD)
+    signals = SIGNALS if args.supply is None else SIGNALS + (SUPPLY,)
+    record = read_record(Path(folder) / RECORD, signals)
     time = record["time"]
     check_timing(time, args)
 
@@ -195,11 +209,11 @@ def main(argv=None):
 
     # gain
     t0, t1 = args.window
-    frequencies = (args.tone, args.spur)
+    frequencies = fitted(args)
     vout = record["outp"] - record["outn"]
     vin = record["inp"] - record["inn"]
-    out_tone, out_spur = tone_amplitudes(time, vout, t0, t1, frequencies)
-    in_tone, _ = tone_amplitudes(time, vin, t0, t1, frequencies)
+    out_tone, out_spur, *out_supply = tone_amplitudes(time, vout, t0, t1, frequencies)
+    in_tone, *_ = tone_amplitudes(time, vin, t0, t1, frequencies)
     if in_tone < MIN_TONE:
         fail(f"no tone at the input: {in_tone:.3g} V at {args.tone:g} Hz")
     if out_tone == 0:
@@ -211,6 +225,17 @@ def main(argv=None):
     # Refers through the tone gain, which is above the gain at the pulse rate,
     # so the figure can read low by up to the roll-off there, about 3 dB.
     print(f"spur_uv = {1e6 * out_spur / gain:.6g}")
+
+    # supply rejection
+    # Refers through the tone gain, as the passband is flat to within a few
+    # tenths of a dB between 10 and 20 kHz.
+    if args.supply is not None:
+        ripple = tone_amplitudes(time, record[SUPPLY], t0, t1, frequencies)[2]
+        if ripple < MIN_RIPPLE:
+            fail(f"no sine on {SUPPLY}: {ripple:.3g} V at {args.supply:g} Hz")
+        if out_supply[0] == 0:
+            fail(f"no supply sine at the output at {args.supply:g} Hz")
+        print(f"supply_rejection_db = {20 * math.log10(gain * ripple / out_supply[0]):.6g}")
     return 0
 
 

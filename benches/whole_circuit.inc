@@ -1,11 +1,13 @@
 * ------------------------------------------------------------------------------
 * whole_circuit.inc        purecouple with its logic, supplies and loads
 * ------------------------------------------------------------------------------
-* The deck sets t_ramp, t_release, t_tone and tone, and drives op, on and test_a.
+* The deck sets t_ramp, t_release, t_tone, tone, ripple and rsupply, and drives
+* op, on and test_a.
 
 * ---- supplies and reference ----------------------------------------------------
-VDD    vdd_src   0    pwl(0 0 {t_ramp} {vdd})
-RDD    vdd_src   vdd  1m
+VDD    vdd_ramp  0    pwl(0 0 {t_ramp} {vdd})
+VRIP   vdd_src   vdd_ramp  sin(0 {ripple} 10k {t_tone})
+RDD    vdd_src   vdd  {rsupply}
 CDD    vdd       vss  1n
 VDDL   vdd_logic 0    pwl(0 0 {t_ramp} {vdd_logic})
 VDDB   vdd_buf   0    pwl(0 0 {t_ramp} {vdd_logic})

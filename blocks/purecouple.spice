@@ -4,7 +4,8 @@
 .subckt purecouple inp inn outp outn iref pulse vdd vdd_logic vss
 
 XBIAS  iref vcm vcasn vcasp vbp vtail vbn icopy vdd vss                     pc_bias
-XCORE  inp inn outp outn vcm vcasn vcasp vbp vtail vbn itail1 itail2 vdd vss  pc_core
+XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
++      itail1 itail2 vdd vss                                          pc_core
 XDIV   icopy phi phib itail1 itail2 vdd vss                                   pc_divider
 XLS    pulse phi phib vdd_logic vdd vss                                       pc_lshift
 

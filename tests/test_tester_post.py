@@ -20,7 +20,9 @@ STOP     = 240e-6
 TONE_ON  = 15e-6
 ARGS     = ["--precheck-at", "10e-6", "--window", "20e-6", "220e-6",
             "--tone", "20e3", "--spur", "195.3125e3"]
-NAMES    = ["time", "v(outp)", "v(outn)", "v(xtop.vcm)", "v(inp)", "v(inn)"]
+NAMES    = ["time", "v(outp)", "v(outn)", "v(xtop.vcm)", "v(inp)", "v(inn)", "v(vdd)"]
+SUPPLY   = 10e3
+SUPPLY_ARGS = ARGS + ["--supply", "10e3"]
 
 
 # ------------------------------------------------------------------------------
@@ -34,13 +36,14 @@ def time_base(shortest=10e-9, longest=60e-9, seed=1):
 
 
 def signals(gain_db=46.0, tone_in=1e-3, spur_out=0.0, offset_p=0.0, offset_n=0.0,
-            time=None):
+            time=None, ripple=0.0, ripple_out=0.0):
     time = time_base() if time is None else time
     on = time >= TONE_ON
     gain = 10 ** (gain_db / 20)
     vin = tone_in * np.sin(2 * np.pi * TONE * time + 0.3) * on
     vout = (gain * tone_in * np.sin(2 * np.pi * TONE * time + 0.3 - 0.4)
-            + spur_out * np.sin(2 * np.pi * SPUR * time + 1.1)) * on
+            + spur_out * np.sin(2 * np.pi * SPUR * time + 1.1)
+            + ripple_out * np.sin(2 * np.pi * SUPPLY * time - 2.0)) * on
 
     # vcm moves, outputs follow it
     vcm = 0.6 + 1e-3 * np.sin(2 * np.pi * 50e3 * time)
@@ -51,6 +54,7 @@ def signals(gain_db=46.0, tone_in=1e-3, spur_out=0.0, offset_p=0.0, offset_n=0.0
         "v(xtop.vcm)": vcm,
         "v(inp)":      0.6 + vin / 2,
         "v(inn)":      0.6 - vin / 2,
+        "v(vdd)":      3.3 + ripple * np.sin(2 * np.pi * SUPPLY * time) * on,
     }
 
 
@@ -141,6 +145,45 @@ def test_column_order_from_header(run):
     result = run(columns, names=names)
     assert result["gain_db"] == pytest.approx(46.0, abs=0.05)
     assert result["spur_uv"] == pytest.approx(2e-3 / 10 ** (46 / 20) * 1e6, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ripple, ripple_out, rejection_db", [
+    (10e-3, 10e-3 * 10 ** ((46 - 70) / 20), 70.0),
+    (10e-3, 2 * 10e-3 * 10 ** ((46 - 70) / 20), 70.0 - 20 * math.log10(2)),
+    (5e-3, 10e-3 * 10 ** ((46 - 70) / 20), 70.0 - 20 * math.log10(2)),
+])
+def test_known_supply_rejection(run, ripple, ripple_out, rejection_db):
+    result = run(signals(ripple=ripple, ripple_out=ripple_out, spur_out=1e-3),
+                 args=SUPPLY_ARGS)
+    assert result["supply_rejection_db"] == pytest.approx(rejection_db, abs=0.05)
+    assert result["gain_db"] == pytest.approx(46.0, abs=0.05)
+
+
+def test_supply_rejection_not_asked(run):
+    result = run(signals(ripple=10e-3, ripple_out=1e-3))
+    assert "supply_rejection_db" not in result
+
+
+def test_supply_without_column(refused):
+    columns = signals(ripple=10e-3, ripple_out=1e-3)
+    del columns["v(vdd)"]
+    message, _ = refused(columns, args=SUPPLY_ARGS)
+    assert "no column for vdd" in message
+
+
+def test_supply_without_sine(refused):
+    message, result = refused(signals(ripple_out=1e-3), args=SUPPLY_ARGS)
+    assert "no sine on vdd" in message
+    assert "supply_rejection_db" not in result
+
+
+def test_supply_frequency_equal_to_tone(refused):
+    message, _ = refused(signals(ripple=10e-3), args=ARGS + ["--supply", "20e3"])
+    assert "must be positive and distinct" in message
 
 
 # ------------------------------------------------------------------------------
@@ -259,7 +302,7 @@ def test_short_line(refused, tmp_path):
     (tmp_path / "tester.dat").write_text("\n".join(lines) + "\n")
     with pytest.raises(SystemExit) as failure:
         tester_post.main(ARGS)
-    assert "tester.dat:51: 5 fields, header has 6" in str(failure.value.code)
+    assert "tester.dat:51: 6 fields, header has 7" in str(failure.value.code)
 
 
 def test_not_finite(refused):
