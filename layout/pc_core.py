@@ -18,6 +18,18 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds" / "pc_core.gds"
 
+# ---- pc_servo sizes (um), as in blocks/pc_servo.spice ---------------------------
+SERVO = {
+    "input":  dict(w=20,  l=5,   ng=2),    # XMA, XMB, each drawn as two single fingers
+    "mirror": dict(w=20,  l=5,   ng=4),    # XMPA, XMPB
+    "copy":   dict(w=5,   l=5,   ng=1),    # XMQA, XMQB
+    "sink":   dict(w=5,   l=5,   ng=1),    # XMNY, XMNX
+    "driver": dict(w=10,  l=1,   ng=2),    # XMP2
+    "bias":   dict(w=4,   l=2,   ng=2),    # XMN2
+    "cc":     dict(w=115, l=116),          # XCC, cap_cmim
+    "rz":     dict(w=1,   l=154),          # XRZ, rppd
+}
+
 # ---- layers ----------------------------------------------------------------------
 ACTIV     = (1, 0)
 POLY      = (5, 0)
@@ -194,10 +206,23 @@ class Drawing:
         self.via2(x, y)
         self.square(METAL2, x, y, 0.4)
 
+    def climb(self, x, y, layers):
+        """Stacked vias from Metal2 up to the last layer named, 0.4 um pads between."""
+        for cut, metal in layers:
+            self.square(cut, x, y, VIA)
+            self.square(metal, x, y, 0.4)
+        self.square(METAL2, x, y, 0.4)
+
+    def instance(self, drawing, x, mirror=False):
+        if mirror:
+            self.top.add(gdstk.Reference(drawing.top, (snap(x), 0.0), rotation=math.pi,
+                                         x_reflection=True))
+        else:
+            self.top.add(gdstk.Reference(drawing.top, (snap(x), 0.0)))
+
     def write(self, path):
         path.parent.mkdir(parents=True, exist_ok=True)
-        cells = [self.top] + [d.cell for d in Device.made.values()]
-        self.library.add(*cells)
+        self.library.add(self.top, *self.top.dependencies(True))
         self.library.write_gds(path)
 
 
@@ -477,15 +502,157 @@ def shunt(d, x0, y0):
 
 
 # ------------------------------------------------------------------------------
+# Servo
+# ------------------------------------------------------------------------------
+# Drawn once as its own cell, from x = 0 beside the gain stage outwards; the
+# outp copy is mirrored. Riser columns are fixed here and fall inside the
+# devices they serve, so they need a look after any change to the MOS sizes.
+
+RISERS = {"in": 2.0, "y": 5.5, "da": 7.5, "ref": 9.5, "db": 11.0,
+          "vbn": 13.0, "x": 15.0, "out": 20.0, "vdd": 24.0, "vss": 25.5}
+BLOCK  = 28.0   # width of the device rows
+
+
+def kit_mos(kind, w, l, ng):
+    return Device("nmosHV" if kind == "n" else "pmosHV", w=f"{w:g}u", l=f"{l:g}u", ng=f"{ng}")
+
+
+def servo():
+    """Returns the drawing, its ports and its bus entries as (name, x, y)."""
+    d = Drawing("servo")
+    split = SERVO["input"]
+    piece  = kit_mos("n", split["w"] / split["ng"], split["l"], 1)
+    sink   = kit_mos("n", **SERVO["sink"])
+    bias   = kit_mos("n", **SERVO["bias"])
+    mirror = kit_mos("p", **SERVO["mirror"])
+    copy   = kit_mos("p", **SERVO["copy"])
+    driver = kit_mos("p", **SERVO["driver"])
+    width = {part: part.active[2] for part in (piece, sink, bias, mirror, copy, driver)}
+
+    # ---- nmos rows
+    ties = [0.0]
+    n3 = Row(d, 1.0, bias.active[3], [("vbn",)], [("vss",), ("out",)])
+    n3.mos(bias, 1.0, "vbn", "vss", "out")
+    n2 = Row(d, n3.top + PITCH, sink.active[3], [("y/g",)], [("vss",), ("y", "x", "z")])
+    n2.mos(sink, 1.0, "y/g", "vss", "y")
+    n2.mos(sink, 2.0 + width[sink], "y/g", "vss", "x")
+    ties.append(n2.top + 1.0)
+    n1 = Row(d, ties[-1] + 1.0, piece.active[3], [("in",), ("ref",)],
+             [("itail",), ("da",), ("db",)])
+    for k, side in enumerate("ABBA" * (split["ng"] // 2)):
+        gate, drain = ("in", "da") if side == "A" else ("ref", "db")
+        n1.mos(piece, 1.0 + k * (width[piece] + 1.0), gate, "itail", drain)
+    ties.append(n1.top + 1.0)
+    for y in ties:
+        d.strip(0.0, BLOCK, y)
+    for row, right in ((n3, 1.0 + width[bias]), (n2, 2.0 + 2 * width[sink]),
+                       (n1, k * (width[piece] + 1.0) + 1.0 + width[piece])):
+        row.oxide(1.0, right)
+
+    # ---- pmos rows, one well at vdd
+    pa = Row(d, ties[-1] + 1.0, mirror.active[3], [("da/g",)], [("vdd",), ("da",)])
+    pb = Row(d, pa.top + PITCH, mirror.active[3], [("db/g",)], [("vdd",), ("db",)])
+    pc = Row(d, pb.top + PITCH, copy.active[3], [("da/g", "db/g", "x/g")],
+             [("vdd",), ("y", "x", "out")])
+    for row, net in ((pa, "a"), (pb, "b")):
+        row.ntap(1.0, "vdd")
+        row.mos(mirror, 3.0, f"d{net}/g", "vdd", f"d{net}")
+        row.ntap(4.0 + width[mirror], "vdd")
+    pc.ntap(1.0, "vdd")
+    x = 3.0
+    for part, gate, drain in ((copy, "da/g", "y"), (copy, "db/g", "x"), (driver, "x/g", "out")):
+        pc.mos(part, x, gate, "vdd", drain)
+        x += width[part] + 1.0
+    pc.ntap(x, "vdd")
+    d.rect(NWELL, 0.38, pa.y - 0.62, 4.62 + width[mirror] + 1.0, pc.y + pc.height + 0.62)
+
+    # ---- Rz, straight segments in series, both ends at the bottom
+    count = 2 * math.ceil(SERVO["rz"]["l"] / 160)
+    length = snap(SERVO["rz"]["l"] / count)
+    segment = Device("rppd", w=f"{SERVO['rz']['w']}u", l=f"{length:g}u", b="0")
+    base = n2.level["x"] + 1.5
+    heads = []
+    for n in range(count):
+        d.place(segment, BLOCK + 2.0 + 2.0 * n, base)
+        heads.append(BLOCK + 2.5 + 2.0 * n)
+    for n in range(count - 1):
+        y = base + length + 0.28 if n % 2 == 0 else base - 0.28
+        d.hstrap(METAL1, y, heads[n], heads[n + 1])
+    for x, net in ((heads[0], "x"), (heads[-1], "z")):
+        d.vstrap(METAL1, x, base - 0.28, n2.level[net], 0.16)
+        d.via1(x, n2.at(net, x))
+
+    # ---- Cc: bottom plate to z, top plate to out
+    # The kit allows 5625 um2 a MIM (MIM.g), so Cc is a grid of equal parts in
+    # parallel, their bottom plates abutting and one TopMetal1 over all.
+    left = heads[-1] + 5.5
+    grid = math.ceil(math.sqrt(SERVO["cc"]["w"] * SERVO["cc"]["l"] / 5625))
+    w, l = (snap(SERVO["cc"][side] / grid) for side in ("w", "l"))
+    part = Device("cmim", w=f"{w:g}u", l=f"{l:g}u")
+    for column in range(grid):
+        for row in range(grid):
+            d.place(part, left + column * (w + 1.2), 1.0 + row * (l + 1.2))
+    right, high = left + grid * w + (grid - 1) * 1.2, 1.0 + grid * l + (grid - 1) * 1.2
+    d.rect(METAL5, left - 0.6, 0.4, right + 0.6, high + 0.6)
+    d.rect(TOPMETAL1, left - 0.04, 1.33, right + 0.04, high - 0.33)
+    metals = [(VIA2, METAL3), (VIA3, METAL4), (VIA4, METAL5)]
+    z = (left - 2.0, n2.at("z", left - 2.0))
+    d.climb(*z, metals)
+    d.rect(METAL5, z[0] - 0.5, z[1] - 0.5, left, z[1] + 0.5)
+    top = (left - 2.6, pc.at("out", left - 2.6))
+    d.climb(*top, metals)
+    d.square(METAL5, *top, 1.0)
+    d.square(TOPVIA1, *top, 0.42)
+    d.rect(TOPMETAL1, top[0] - 0.8, top[1] - 0.82, left + 1.0, top[1] + 0.82)
+
+    # ---- risers
+    d.riser(RISERS["y"], [n2.at("y/g", RISERS["y"]), n2.at("y", RISERS["y"]),
+                          pc.at("y", RISERS["y"])])
+    d.riser(RISERS["da"], [n1.at("da", RISERS["da"]), pa.at("da/g", RISERS["da"]),
+                           pa.at("da", RISERS["da"]), pc.at("da/g", RISERS["da"])])
+    d.riser(RISERS["db"], [n1.at("db", RISERS["db"]), pb.at("db/g", RISERS["db"]),
+                           pb.at("db", RISERS["db"]), pc.at("db/g", RISERS["db"])])
+    d.riser(RISERS["x"], [n2.at("x", RISERS["x"]), pc.at("x/g", RISERS["x"]),
+                          pc.at("x", RISERS["x"])])
+    d.riser(RISERS["out"], [n3.at("out", RISERS["out"]), pc.at("out", RISERS["out"])])
+    d.riser(RISERS["vdd"], [row.at("vdd", RISERS["vdd"]) for row in (pa, pb, pc)])
+    for y in ties:
+        d.stack(RISERS["vss"], y)
+    d.riser(RISERS["vss"], ties + [row.at("vss", RISERS["vss"]) for row in (n3, n2)])
+
+    entries = [("in", RISERS["in"], n1.at("in", RISERS["in"])),
+               ("ref", RISERS["ref"], n1.at("ref", RISERS["ref"])),
+               ("vbn", RISERS["vbn"], n3.at("vbn", RISERS["vbn"])),
+               ("vdd", RISERS["vdd"], pc.level["vdd"]),
+               ("vss", RISERS["vss"], ties[-1])]
+    ports = {"out": (RISERS["out"], pc.level["out"]), "itail": (1.5, n1.level["itail"])}
+    for row in (n3, n2, n1, pa, pb, pc):
+        row.draw()
+    return d, ports, entries
+
+
+# ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
 
 def main():
     d = Drawing("pc_core")
     bus = gain_stage(d)
+
+    # ---- servos: outp on the left, mirrored, outn on the right
+    cell, ports, entries = servo()
+    for origin, side, out, itail, signal in ((-74.0, -1, "servop", "itail1", "outp"),
+                                             (125.0, 1, "servon", "itail2", "outn")):
+        d.instance(cell, origin, mirror=side < 0)
+        for name, x, y in entries:
+            net = {"in": signal, "ref": "vcm"}.get(name, name)
+            d.riser(origin + side * x, [y, bus.at(net, origin + side * x)])
+        for port, name in (("out", out), ("itail", itail)):
+            x, y = ports[port]
+            d.label(METAL2, name, origin + side * x, y)
+
     for net in BUS:
-        if net in bus.span:
-            bus.label(net)
+        bus.label(net)
     bus.draw()
     d.write(OUTPUT)
     (x0, y0), (x1, y1) = d.top.bounding_box()
