@@ -319,14 +319,14 @@ BUS    = ("vdd", "vss", "vbn", "vcm", "outp", "outn")  # Metal2 across the whole
 
 
 def gain_stage(d):
-    tail  = mos("n", 90,  2, 45)     # XMT in two halves
-    unit  = mos("n", 50,  1, 10)     # one unit of the cross-quad
-    dummy = mos("n", 10,  1, 2)
-    casn  = mos("n", 100, 1, 10)     # XMCP, XMCN
-    casp  = mos("p", 100, 1, 10)     # XMKP, XMKN in halves
-    load  = [mos("p", 140, 2, 14),   # XMLP, XMLN in two parts
-             mos("p", 130, 2, 13)]
-    inj   = mos("p", 100, 2, 10)     # XMIP, XMIN in halves
+    tail     = mos("n", 90,  2, 45)     # XMT in two halves
+    unit     = mos("n", 50,  1, 10)     # one unit of the cross-quad
+    dummy    = mos("n", 10,  1, 2)
+    ncascode = mos("n", 100, 1, 10)     # XMCP, XMCN
+    pcascode = mos("p", 100, 1, 10)     # XMKP, XMKN in halves
+    load     = [mos("p", 140, 2, 14),   # XMLP, XMLN in two parts
+                mos("p", 130, 2, 13)]
+    injector = mos("p", 100, 2, 10)     # XMIP, XMIN in halves
 
     # ---- tail
     ties = [0.0]
@@ -343,8 +343,10 @@ def gain_stage(d):
     # A Metal1 slab over each end's two dummies, from the tie below the pair to
     # the tie above it, holds all their terminals at vss.
     left = -(2 * dummy.width + 4 * unit.width + 5 * GAP) / 2
-    lower = Row(d, ties[1] + 1.0, unit.height, [("inp",), ("inn",)], [("tail",), ("dp",), ("dn",)])
-    upper = Row(d, lower.top + PITCH, unit.height, [("inn",), ("inp",)], [("tail",), ("dn",), ("dp",)])
+    lower = Row(d, ties[1] + 1.0, unit.height, [("inp",), ("inn",)],
+                [("tail",), ("dp",), ("dn",)])
+    upper = Row(d, lower.top + PITCH, unit.height, [("inn",), ("inp",)],
+                [("tail",), ("dn",), ("dp",)])
     for row, order in ((lower, "BAAB"), (upper, "ABBA")):
         row.mos(dummy, left)
         for k, side in enumerate(order):
@@ -358,36 +360,39 @@ def gain_stage(d):
         d.rect(METAL1, x + 0.07, ties[1], x + dummy.width - 0.07, ties[2])
 
     # ---- nmos cascodes
-    ncas = Row(d, ties[2] + 1.0, casn.height, [("vcasn",)], [("dn", "dp"), ("outp", "outn")])
-    ncas.mos(casn, -GAP - casn.width, "vcasn", "dn", "outp", mirror=True)
-    ncas.mos(casn, GAP, "vcasn", "dp", "outn")
-    ncas.oxide(-GAP - casn.width, GAP + casn.width)
+    ncascodes = Row(d, ties[2] + 1.0, ncascode.height, [("vcasn",)],
+                    [("dn", "dp"), ("outp", "outn")])
+    ncascodes.mos(ncascode, -GAP - ncascode.width, "vcasn", "dn", "outp", mirror=True)
+    ncascodes.mos(ncascode, GAP, "vcasn", "dp", "outn")
+    ncascodes.oxide(-GAP - ncascode.width, GAP + ncascode.width)
 
     # ---- pmos rows
     # Each device is split so that a well tie stands within 20 um of all its
     # P+ area (LU.a). Cascodes and injectors have their own wells, kept 2 um
     # apart across the axis so that the ties' buried layer clears the other
     # well (NBL.d).
-    pcas = Row(d, ncas.top + PITCH, casp.height, [("vcasp",)], [("lp", "ln"), ("outp", "outn")])
-    loads = Row(d, pcas.top + PITCH, load[0].height, [("vbp",)], [("vdd",), ("lp", "ln")])
-    injectors = Row(d, loads.top + PITCH, inj.height, [("ctlp", "ctln")],
+    pcascodes = Row(d, ncascodes.top + PITCH, pcascode.height, [("vcasp",)],
+                    [("lp", "ln"), ("outp", "outn")])
+    loads = Row(d, pcascodes.top + PITCH, load[0].height, [("vbp",)], [("vdd",), ("lp", "ln")])
+    injectors = Row(d, loads.top + PITCH, injector.height, [("ctlp", "ctln")],
                     [("sp", "sn"), ("outp", "outn")])
     loads.ntap(-0.5, "vdd")
     for side, out, low, control, source in ((-1, "outp", "lp", "ctlp", "sp"),
                                             (1, "outn", "ln", "ctln", "sn")):
-        edge = pcas.group(side, 1.7, low, [(casp, "vcasp", low, out)] * 2)
-        pcas.well(*sorted((1.7 * side, edge * side)))
+        edge = pcascodes.group(side, 1.7, low, [(pcascode, "vcasp", low, out)] * 2)
+        pcascodes.well(*sorted((1.7 * side, edge * side)))
         edge = loads.group(side, 1.5, "vdd", [(part, "vbp", "vdd", low) for part in load],
                            inner=False)
         loads.well(*sorted((0.0, edge * side)))
-        edge = injectors.group(side, 1.7, source, [(inj, control, source, out)] * 2)
+        edge = injectors.group(side, 1.7, source, [(injector, control, source, out)] * 2)
         injectors.well(*sorted((1.7 * side, edge * side)))
 
     # ---- Rdeg, shunt and bus
     base = injectors.top + 1.5
     ends = {"sp": rdeg(d, -1, base), "sn": rdeg(d, 1, base)}
     taps, shunt_top = shunt(d, TIES + 19.0, 3.0)
-    bus = Tracks(d, {net: max(base + 8.0, shunt_top) + 1.0 + PITCH * n for n, net in enumerate(BUS)})
+    floor = max(base + 8.0, shunt_top) + 1.0
+    bus = Tracks(d, {net: floor + PITCH * n for n, net in enumerate(BUS)})
 
     # ---- risers
     d.riser(COLUMN["tail"], *[(row, "tail") for row in tails + [lower, upper]])
@@ -395,9 +400,9 @@ def gain_stage(d):
     for side, out, drain, gate, low, source in ((-1, "outp", "dn", "inp", "lp", "sp"),
                                                 (1, "outn", "dp", "inn", "ln", "sn")):
         x = {name: side * value for name, value in COLUMN.items()}
-        d.riser(x["out"], (ncas, out), (pcas, out), (injectors, out), (bus, out))
-        d.riser(x["drain"], (lower, drain), (upper, drain), (ncas, drain))
-        d.riser(x["low"], (pcas, low), (loads, low))
+        d.riser(x["out"], (ncascodes, out), (pcascodes, out), (injectors, out), (bus, out))
+        d.riser(x["drain"], (lower, drain), (upper, drain), (ncascodes, drain))
+        d.riser(x["low"], (pcascodes, low), (loads, low))
         d.riser(x["gate"], (lower, gate), (upper, gate))
         d.riser(x["vdd"], (loads, "vdd"), (bus, "vdd"))
 
@@ -415,11 +420,11 @@ def gain_stage(d):
         d.riser(x, y, (bus, net))
 
     # ---- ports on the gate tracks
-    for row, nets in ((tails[0], ["vtail"]), (lower, ["inp", "inn"]), (ncas, ["vcasn"]),
-                      (pcas, ["vcasp"]), (loads, ["vbp"]), (injectors, ["ctlp", "ctln"])):
+    for row, nets in ((tails[0], ["vtail"]), (lower, ["inp", "inn"]), (ncascodes, ["vcasn"]),
+                      (pcascodes, ["vcasp"]), (loads, ["vbp"]), (injectors, ["ctlp", "ctln"])):
         for net in nets:
             row.label(net)
-    for row in tails + [lower, upper, ncas, pcas, loads, injectors]:
+    for row in tails + [lower, upper, ncascodes, pcascodes, loads, injectors]:
         row.draw()
     return bus
 
