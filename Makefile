@@ -5,7 +5,7 @@ CONFIG  := signoff/purecouple.toml
 CORE    := signoff/pc_core.toml
 SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(PYTHON)
 GDS     := build/gds/pc_core.gds
 RUN     ?= the work tree
 MODE    ?= normal
@@ -49,7 +49,7 @@ signoff: logic gds
 gds: $(GDS)
 
 $(GDS): layout/pc_core.py
-	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: PYTHON_EXE names no Python with klayout" >&2; exit 1; }
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: no Python for the layout" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/pc_core.py
 
 core: gds

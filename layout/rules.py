@@ -113,8 +113,21 @@ def wide_space_violations(layout, top, layers, wider, run, space):
 # Main
 # ------------------------------------------------------------------------------
 
-def measure(path):
+def check_netlist(path, name):
+    path = Path(path)
+    if not path.is_file():
+        fail(f"{path}: no such file")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return
+    fail(f"{path}: no .subckt {name}, so the layout is not this circuit's")
+
+
+def measure(path, netlist=None):
     layout, top = read_top(Path(path))
+    if netlist is not None:
+        check_netlist(netlist, top.name)
     figures = {"lu_b_violations": latchup_violations(layout, top)}
     for name, layers, wider, run, space in WIDE_RULES:
         figures.setdefault(name, 0)
@@ -125,8 +138,9 @@ def measure(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="latch-up reach and wide-metal spacing")
     parser.add_argument("gds")
+    parser.add_argument("--netlist", help="extracted netlist whose circuit the layout must be")
     args = parser.parse_args(argv)
-    for name, value in measure(args.gds).items():
+    for name, value in measure(args.gds, args.netlist).items():
         print(f"{name} = {value}")
     return 0
 

@@ -168,6 +168,18 @@ def test_two_top_cells(tmp_path):
         rules.measure(path)
 
 
+def test_netlist_names_the_top_cell(tmp_path):
+    path = write(tmp_path, tie(0, 0))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt top a b\nR1 a b 1k\n.ends top\n")
+    assert rules.measure(path, netlist)["lu_b_violations"] == 0
+    netlist.write_text("* cells\n.subckt other a b\nR1 a b 1k\n.ends other\n")
+    with pytest.raises(SystemExit, match="no .subckt top"):
+        rules.measure(path, netlist)
+    with pytest.raises(SystemExit, match="no such file"):
+        rules.measure(path, tmp_path / "absent.spice")
+
+
 def test_command_line(tmp_path, capsys):
     path = write(tmp_path, tie(0, 0) + n_plus(30, 0, 31, 1))
     assert rules.main([str(path)]) == 0
