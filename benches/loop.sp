@@ -16,8 +16,11 @@ XCORE  inp inn outp outn gatep gaten servop servon vcm vcasn vcasp vbp vtail vbn
 
 * One-sided injection excites both modes. The halves are symmetric, so the
 * differential and common-mode returns separate into sums and differences.
+* Voltage and current are injected in turn, because at tens of megahertz the
+* gate no longer loads the servo output lightly.
 VINJP  gatep servop  dc 0 ac 1
 VINJN  gaten servon  dc 0
+IINJP  vss   gatep   dc 0 ac 0
 
 .control
 set num_threads=1
@@ -31,9 +34,25 @@ foreach tail 3.906e-9 62.5e-9 1e-6
   alter idiv dc = $tail
   set mode = "$&step"
   let step = step + 1
+  alter vinjp acmag = 1
+  alter iinjp acmag = 0
   ac dec 40 10 100meg
-  let tdm = -(v(servop) - v(servon)) / (v(gatep) - v(gaten))
-  let tcm = -(v(servop) + v(servon)) / (v(gatep) + v(gaten))
+  let tvdm = -(v(servop) - v(servon)) / (v(gatep) - v(gaten))
+  let tvcm = -(v(servop) + v(servon)) / (v(gatep) + v(gaten))
+  set voltage_plot = $curplot
+
+  * Current into the servo outputs over current into the gates.
+  alter vinjp acmag = 0
+  alter iinjp acmag = 1
+  ac dec 40 10 100meg
+  let tidm = (i(vinjp) - i(vinjn)) / ((1 - i(vinjp)) + i(vinjn))
+  let ticm = (i(vinjp) + i(vinjn)) / ((1 - i(vinjp)) - i(vinjn))
+  let tvdm = {$voltage_plot}.tvdm
+  let tvcm = {$voltage_plot}.tvcm
+
+  * Middlebrook's combination of the two
+  let tdm = (tvdm * tidm - 1) / (tvdm + tidm + 2)
+  let tcm = (tvcm * ticm - 1) / (tvcm + ticm + 2)
   let magdm = mag(tdm)
   let magcm = mag(tcm)
   let phdm = 180 + cph(tdm) * 180 / pi
