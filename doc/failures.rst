@@ -113,3 +113,19 @@ offset gave 65 uV. The offset was averaged over the gain window, where the
 high-pass response to the 20 kHz tone's start still decays with the 94 us
 time constant of the servo. The bench now reads the offset over the 40 us
 before the tone starts, and gives 0.6 uV (``make typ``, tt).
+
+8 Loop gain read at 77 MHz on the extracted core
+------------------------------------------------
+
+The loop bench on the extracted core first reported margins of -185 degrees
+in every mode, at crossovers near 77 MHz (``signoff sim`` at tt on the
+extracted netlist). The loop gain fell to 0.01 at 100 kHz as before, then
+rose again to 1.09 at 40 MHz. The bench injected a voltage at the injector
+gate, which reads the loop gain only while the gate loads the servo output
+lightly. At tens of megahertz the extracted gate and wiring capacitance no
+longer does, so the ratio measured the two impedances, and the last crossing
+of unity was taken as the crossover. The bench now injects a voltage and then
+a current at the same break and combines the two ratios by Middlebrook's
+method. The spurious crossing is gone, and on the schematic at tt the margins
+moved by 0.4 degrees (normal and test) and 1.2 degrees (reset) from the
+voltage-only figures (``signoff sim`` at tt, both methods).
