@@ -13,18 +13,28 @@ XSD    sd    phib   iin   vss   sg13_hv_nmos  w=1u   l=0.45u  ng=1    $ 1 uA to 
 XCF    filt  vss    sf    vdd   sg13_hv_pmos  w=2u   l=1u     ng=1    $ VSG 1.48 V at 1 uA
 XCD    vss   vss    sd    vdd   sg13_hv_pmos  w=2u   l=1u     ng=1
 
-* ---- filter diode --------------------------------------------------------------
-* The cap sits on the diode node itself, so a pulse moves it by 9 mV and the
-* diode averages charge rather than gate voltage.
-XMD    filt  filt   vss   vss   sg13_hv_nmos  w=10u  l=12u    ng=1    $ 120 um2, 3.9 nA to 1 uA
-XC1    filt  vss    cap_cmim  w=38u  l=38u                            $ 2.17 pF, 9 mV a pulse
+* ---- averaging node ------------------------------------------------------------
+* The pulses land on XC1 and the drain of XMD only. A follower drives the mirror
+* gates, so neither their capacitance nor the ripple filter's is discharged by
+* the 3.9 nA through XMD after reset release.
+XC1    filt  vss    cap_cmim  w=16u  l=16u                            $ 0.38 pF, 46 mV a pulse
+XMD    filt  buf    vss   vss   sg13_hv_nmos  w=10u  l=12u    ng=1    $ 120 um2, matched to XM1, XM2
+
+* ---- gate follower -------------------------------------------------------------
+* XS carries about 35 times the XMD current so that buf keeps up with filt as
+* the tail falls after reset. With XS half as wide the normal-mode tail
+* undershoots by a third and settles twice as late. The pair draws 34 uA
+* in reset, 2.3 uA in test mode and 0.16 uA in normal mode.
+XF     vdd   filt   buf   vss   sg13_hv_nmos  w=10u  l=1u     ng=1
+XS     buf   buf    vss   vss   sg13_hv_nmos  w=26u  l=1u     ng=1
 
 * ---- ripple filter -------------------------------------------------------------
-* The second section's capacitance is the mirror gates alone, 0.32 pF.
-XRM1   filt  vdd    mid   vss   sg13_hv_nmos  w=0.3u l=90u    ng=1    $ 1.2 MOhm
-XC2    mid   vss    cap_cmim  w=16u  l=16u                            $ 0.38 pF
-XRM2   mid   vdd    nr    vss   sg13_hv_nmos  w=0.3u l=90u    ng=1    $ 2.4 MOhm in two
-XRM3   nr    vdd    gate  vss   sg13_hv_nmos  w=0.3u l=90u    ng=1
+* The filter sits outside the loop, whose speed scales with the mode's current,
+* so it cannot ring in test mode or reset.
+XRM1   buf   vdd    mid   vss   sg13_hv_nmos  w=0.3u l=100u   ng=1    $ 1.3 MOhm
+XC2    mid   vss    cap_cmim  w=22u  l=22u                            $ 0.73 pF
+XRM2   mid   vdd    nr    vss   sg13_hv_nmos  w=0.3u l=100u   ng=1    $ 2.7 MOhm in two
+XRM3   nr    vdd    gate  vss   sg13_hv_nmos  w=0.3u l=100u   ng=1
 
 * ---- output mirror -------------------------------------------------------------
 XM1    itail1 gate  vss   vss   sg13_hv_nmos  w=10u  l=12u    ng=1    $ 120 um2
@@ -35,6 +45,7 @@ CWI    iin   vss  5f
 CWF    sf    vss  3f
 CWD    sd    vss  3f
 CWL    filt  vss  20f
+CWB    buf   vss  10f
 CWM    mid   vss  10f
 CWG    gate  vss  20f
 .ends pc_divider

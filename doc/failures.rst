@@ -51,21 +51,79 @@ XSPICE also cuts trtol to 1 when A devices are present; ``xtrtol=7`` restores
 the default, which cut a 120 us scratch trial from 67 s to 35 s with the
 output offset unchanged to 0.3 uV.
 
-4 Normal-mode tail settles in 36 to 41 us
------------------------------------------
+4 Normal-mode tail settling after reset
+---------------------------------------
 
-After reset release the divider's tails reach 10% of their normal-mode value
-after 36 us (tt) to 41 us (slow, fast), against the 20 us of the plan
-(divider, CI run of commit 19fb3ff). The bench first held each tail at
-1.4 V with an ideal source and read 67 to 72 us (CI run of commit ff770ce);
-it now loads each tail with a stand-in for the servo pair, as in pc_servo. The
-averaging time constant at 3.9 nA is about 2.2 pF x 37 mV / 3.9 nA = 20 us,
-and the 2 pF floor on the diode node (DR4) sets it. The tester goes from
-reset to test mode, which settles in 14 to 18 us, and waits 50 us after test
-mode before it measures the gain, so no row of the specification sees it.
-Splitting the ripple filter in two kept the test-mode settling within 20 us
-but does not move the normal-mode figure, and no change aimed at it has been
-tried yet. The row divider_settle_normal stays pending.
+After reset release the divider's tails first read within 10% of their
+normal-mode value after 36 us (tt) and 41 us (slow, fast), against 20 us
+(divider, CI run of commit 19fb3ff). Three changes were tried. Each figure
+below is from the divider bench at tt unless a corner is named, either as a
+scratch run of the bench deck with the changed netlist or as a ``signoff sim``
+where that is said.
+
+The bench takes the settling time where the tail first crosses 1.1 times its
+normal-mode mean. Each pulse edge puts a spike of a few aC through the tail
+loads, the same spikes that the ripple windows skip, and these cross that level
+long before the tail does. Every reading therefore falls on a pulse edge, a
+whole number of 5.12 us periods after release, and it comes early. Read on the
+tail itself, outside the 40 ns after each edge and on both sides of the band,
+the netlist of commit 19fb3ff settles in 90 us at tt and slow and 95 us at
+fast (scratch reruns of the bench deck with the tail written out). The bench
+is left as it is. Its settling measurements should skip the edges as the
+ripple windows do. The spike-free figure is given in brackets below.
+
+Attempt 1 put about 1 pF on the diode node. The cap_cmim went from 38 um to
+26 um a side (2.17 to 1.01 pF) with the ripple filter unchanged, and the bench
+read 30.7 us (69.6 us) with 5.1% ripple. Lengthening the three MOS resistors
+from 90 to 150 um brought the ripple to 2.6% and the settling to 41.0 us
+(80.7 us). The filter passes no current at rest, so all of its capacitance is
+discharged through the diode at 3.9 nA. An ac run of the diode node at 3.9 nA
+gave 3.40 pF for the netlist of commit 19fb3ff. Of that, the two cap_cmim gave
+2.17 and 0.39 pF, the channels of the MOS resistors 0.39 pF and the gates of
+the three 120 um2 mirror devices 0.45 pF (scratch ac runs with parts removed).
+With a diode gm of 108 nS the time constant was 31 us, and the tail needs
+about 2.4 time constants to come within 10%. A passive chain must therefore
+hold under 1 pF in all, and the mirror gates that the mismatch floor sets take
+half of that.
+
+Attempt 2 looked for the smallest passive chain. With 1.01 pF on the diode and
+no second cap_cmim the bench read 25.6 us (59 us) and 6.8% ripple. With
+0.49 pF on the diode, no second cap_cmim and 150 um resistors it read 30.7 us
+(60 us) and 5.4%. Less capacitance on the diode makes each pulse a larger
+step, the mirrors then copy the exponential of the mean gate voltage, and the
+filter has to remove more ripple with capacitance it cannot have. No passive
+chain met both rows.
+
+Attempt 3 put a follower between the averaging node and the mirror gates. The
+pulses now land on 0.38 pF of cap_cmim and the drain of XMD only. The source
+follower XF drives the gates of XMD, the ripple filter and the tail mirrors,
+and the diode XS at its source carries about 35 times the current of XMD, so
+the follower speeds up and slows down with the mode as the loop does. The
+ripple filter (100 um resistors and 0.73 pF) sits outside the loop, so the
+follower charges it, not the 3.9 nA. With XS half as wide the follower fell
+behind the averaging node as the tail fell after reset, and the tail
+undershot by 34% and stayed outside the band until 42 us.
+
+The ``signoff sim`` runs at tt, slow and fast read a normal-mode settling of
+15.4 us at each corner (18.3, 19.9 and 18.4 us spike-free), a test-mode
+settling of 13.5, 16.6 and 12.2 us, and 3.8, 3.2 and 3.9% ripple. The tails
+read +0.8, -1.1 and +1.9% in test mode and +1.2, +0.4 and +2.1% in normal
+mode, against D x 1 uA. Over ten mismatch samples at tt the test-mode tail
+stays within -2.7 and +4.5% (``signoff sim`` at tt with 10 samples). Spike-free,
+nine of those samples settle in 17.5 to 18.9 us, and sample 7 in 26.7 us,
+where a 7% undershoot meets the ripple trough at about 116 us (scratch reruns
+of the mismatch decks). The row divider_settle_normal is met at every corner,
+with little margin on the tail itself.
+
+The cap_cmim area falls from 1700 to 740 um2. The follower draws 34 uA in
+reset, 2.3 uA in test mode and 0.16 uA in normal mode (scratch operating
+points). The averaging node now sits 0.5 to 0.9 V higher, by the follower's
+gate-source voltage, so XCF leaves saturation in test mode at slow. There iin
+moves by 26 mV between switch states and modes, against 1.2 mV before
+(``signoff sim`` at slow, 3.5 mV at tt and 2.4 mV at fast), and the test-mode
+tail still reads -1.1%. With this netlist the tester reads 48.26 dB of gain,
+1.53 mV at the pre-check and an output offset of 1.7 uV (``signoff sim`` of
+the tester at tt).
 
 5 Gain loss of 2.6 to 3.0% at full swing
 ----------------------------------------
