@@ -83,10 +83,21 @@ meas tran filter_normal_v find v(iin) at=289.698u
 meas tran dump_normal_v   find v(iin) at=294.798u
 
 * ---- settling to within 10% after reset release --------------------------------
-let threshold_test   = 1.1 * tail1_test_a
-let threshold_normal = 1.1 * tail1_normal_a
-meas tran settled_test_s   when tail1=threshold_test   fall=1 from=10u
-meas tran settled_normal_s when tail1=threshold_normal fall=1 from=90u
+* Settled is the last time a tail lies outside 10% of its mean, on either side.
+* The edges put spikes of a few aC through the tail loads, so the 20 ns pulse,
+* 40 ns after it and 10 ns before it are left out, as in the ripple windows.
+let phase_test   = time - 10.32u - 320n * floor((time - 10.32u) / 320n)
+let phase_normal = time - 95.12u - 5.12u * floor((time - 95.12u) / 5.12u)
+let clear_test   = (phase_test gt 60n) * (phase_test lt 310n)
+let clear_normal = (phase_normal gt 60n) * (phase_normal lt 5.11u)
+let off1_test    = clear_test * abs(tail1 / tail1_test_a - 1)
+let off2_test    = clear_test * abs(tail2 / tail2_test_a - 1)
+let off1_normal  = clear_normal * abs(tail1 / tail1_normal_a - 1)
+let off2_normal  = clear_normal * abs(tail2 / tail2_normal_a - 1)
+let off_test     = max(off1_test, off2_test)
+let off_normal   = max(off1_normal, off2_normal)
+meas tran settled_test_s   when off_test=0.1   cross=last from=10u to=69.95u
+meas tran settled_normal_s when off_normal=0.1 cross=last from=90u to=294.8u
 
 * ---- errors against the duty cycle times the measured source -------------------
 let duty_test   = 20n / 320n

@@ -69,7 +69,8 @@ whole number of 5.12 us periods after release, and it comes early. Read on the
 tail itself, outside the 40 ns after each edge and on both sides of the band,
 the netlist of commit 19fb3ff settles in 90 us at tt and slow and 95 us at
 fast (scratch reruns of the bench deck with the tail written out). The bench
-is left as it is. Its settling measurements should skip the edges as the
+now takes the last time either tail lies outside 10% of its mean, on either
+side, and leaves out the pulse, 40 ns after it and 10 ns before it, as the
 ripple windows do. The spike-free figure is given in brackets below.
 
 Attempt 1 put about 1 pF on the diode node. The cap_cmim went from 38 um to
@@ -104,9 +105,10 @@ follower charges it, not the 3.9 nA. With XS half as wide the follower fell
 behind the averaging node as the tail fell after reset, and the tail
 undershot by 34% and stayed outside the band until 42 us.
 
-The ``signoff sim`` runs at tt, slow and fast read a normal-mode settling of
-15.4 us at each corner (18.3, 19.9 and 18.4 us spike-free), a test-mode
-settling of 13.5, 16.6 and 12.2 us, and 3.8, 3.2 and 3.9% ripple. The tails
+The ``signoff sim`` runs at tt, slow and fast with the old measurement read a
+normal-mode settling of 15.4 us at each corner. With the corrected bench they
+read 18.3, 19.9 and 18.4 us in normal mode and 14.5, 17.8 and 13.0 us in test
+mode (``signoff sim`` at each corner), and 3.8, 3.2 and 3.9% ripple. The tails
 read +0.8, -1.1 and +1.9% in test mode and +1.2, +0.4 and +2.1% in normal
 mode, against D x 1 uA. Over ten mismatch samples at tt the test-mode tail
 stays within -2.7 and +4.5% (``signoff sim`` at tt with 10 samples). Spike-free,
