@@ -7,6 +7,8 @@ SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON)
 GDS     := build/gds/pc_core.gds
+EXTRACTED := build/extracted/pc_core.reduced.spice
+CORE_SCHEMATIC := blocks/pc_core.spice blocks/pc_gain.spice blocks/pc_servo.spice
 RUN     ?= the work tree
 MODE    ?= normal
 VVP     := build/logic/pc_pulse.vvp
@@ -20,28 +22,28 @@ else
   $(error MODE must be normal or test, not '$(MODE)')
 endif
 
-.PHONY: typ corners mc tester test logic gmid signoff gds core plot crossings model clean
+.PHONY: typ corners mc tester test logic gmid signoff gds extracted core plot crossings model clean
 
 # ---- whole circuit -------------------------------------------------------------
-typ: logic
+typ: logic extracted
 	$(SIM) whole --corner tt --at test_mode=$(TEST_LEVEL)
 
-tester: logic
+tester: logic extracted
 	$(SIM) tester --corner tt
 
-corners: logic
+corners: logic extracted
 	for corner in tt slow fast; do \
 	    for bench in ac loop noise divider swing startup; do \
 	        $(SIM) $$bench --corner $$corner || exit 1; \
 	    done; \
 	done
 
-mc: logic
+mc: logic extracted
 	$(SIM) psrr --corner tt --samples 10
 	$(SIM) divider --corner tt --samples 10
 	$(SIM) tester --corner tt --samples 10
 
-signoff: logic gds
+signoff: logic extracted
 	signoff run $(CONFIG)
 	signoff run $(CORE)
 
@@ -52,14 +54,22 @@ $(GDS): layout/pc_core.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: no Python for the layout" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/pc_core.py
 
-core: gds
+# Magic's netlist holds every finger as a device. Parallel fingers are merged
+# into one device each, which halves the time of a whole-circuit run.
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) $(CORE_SCHEMATIC) tools/reduce_netlist.py
+	signoff extract $(CORE) pc_core
+	$(PYTHON) tools/reduce_netlist.py build/extracted/pc_core.spice $@
+
+core: extracted
 	signoff run $(CORE)
 
 plot: gds
 	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/pc_core_layout.png
 
 # ---- crossings of the ranges, outside CI ---------------------------------------
-crossings: logic gds
+crossings: logic extracted
 	$(PYTHON) tools/crossings.py --run-name "$(RUN)"
 
 # ---- logic ---------------------------------------------------------------------
