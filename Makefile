@@ -22,7 +22,7 @@ else
   $(error MODE must be normal or test, not '$(MODE)')
 endif
 
-.PHONY: typ corners mc tester test logic gmid signoff gds extracted core plot crossings model clean
+.PHONY: typ corners mc tester test logic gmid signoff gds extracted core plot crossings supply-stop model clean
 
 # ---- whole circuit -------------------------------------------------------------
 typ: logic extracted
@@ -67,6 +67,11 @@ core: extracted
 
 plot: gds
 	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/pc_core_layout.png
+
+# ---- the 1 ohm stop, outside CI ------------------------------------------------
+# Sample 4 stops with a time step too small; the others reach 300 us.
+supply-stop: logic extracted
+	signoff sim tools/supply_stop.toml supply_stop --corner tt --samples 4
 
 # ---- crossings of the ranges, outside CI ---------------------------------------
 crossings: logic extracted

@@ -10,5 +10,7 @@
 * 1 ohm of supply resistance against the 1 nF of on-chip decoupling.
 .param rsupply   = 1
 
+.param t_end     = 1010u
+
 .include benches/tester_sequence.inc
 .end

@@ -10,5 +10,7 @@
 * The specification's rows use a stiff feed; see doc/failures.rst, section 3.
 .param rsupply   = 1m
 
+.param t_end     = 1010u
+
 .include benches/tester_sequence.inc
 .end

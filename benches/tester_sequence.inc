@@ -2,7 +2,7 @@
 * tester_sequence.inc      tester sequence and its measurements
 * ------------------------------------------------------------------------------
 * The deck includes the stdcell netlists and the blocks, and sets the supply
-* feed rsupply.
+* feed rsupply and the end of the run t_end.
 
 * ---- sequence ------------------------------------------------------------------
 * Reset covers the power-up and the minimum reset time of 150 us. Test is raised
@@ -15,7 +15,6 @@
 .param t_step    = 260u
 .param t_read    = 760u
 .param t_tone    = 760u
-.param t_end     = 1010u
 .param edge      = 100n
 .param tone      = 0.5m
 .param ripple    = 10m

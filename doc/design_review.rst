@@ -9,7 +9,10 @@ The plan was reviewed before design work from the specification and the plan
 alone. That review found DR1 to DR7, and the plan was fixed before any block
 was sized. A second review, also made by reading the plan and the
 specification, gave three more cases, R1 to R3, which were then checked
-against the first benches. The table gives each failing case, its severity,
+against the first benches. The first CI runs of the whole circuit were then
+read as a review, with one fresh reviewer reading the revised plan, which gave
+DR8 to DR14. The divider's gate follower, a change of its topology, was read
+by one more fresh reviewer, who gave D1 to D4. The table gives each failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Runs are
 ``signoff sim`` of the schematic at the corner named, or the whole
 ``signoff run`` where the column says CI.
