@@ -37,19 +37,42 @@ logic's own time. The tester limits the step to 10 ns and the pulse bench to
 ------------------------------------
 
 The first edge out of the dac bridge stopped the pulse bench at reltol 1e-4,
-so the decks keep the default reltol. In the tester, with the supply fed
-through 1 ohm and 1 nF of bypass, two of ten mismatch samples stopped with a
-time step too small at vdd, each about 10 ns into a test-mode pulse (a
-``signoff run`` of the work tree with gear, then a ``signoff sim`` with trap).
-Gear and trap failed on different samples, and 100 nF of bypass, itl4=100 or a 1 kOhm
-source for the logic pulse only moved the failure (scratch reruns of the
-failing samples). The cause inside the solver was not found. With 1 mOhm at
-the supply and the trapezoidal rule, all ten samples at tt ran through in a
-``signoff sim`` and again in the CI runs of commits ec7f377, ff770ce and
-19fb3ff.
-XSPICE also cuts trtol to 1 when A devices are present; ``xtrtol=7`` restores
-the default, which cut a 120 us scratch trial from 67 s to 35 s with the
-output offset unchanged to 0.3 uV.
+so the decks keep the default reltol. XSPICE also cuts trtol to 1 when A
+devices are present; ``xtrtol=7`` restores the default, which cut a 120 us
+scratch trial from 67 s to 35 s with the output offset unchanged to 0.3 uV.
+
+With the supply fed through 1 ohm and 1 nF of bypass, two of ten mismatch
+samples of the tester once stopped with a time step too small at vdd, about
+10 ns into a test-mode pulse (a ``signoff run`` of the work tree with gear,
+then a ``signoff sim`` with trap). Gear and trap failed on different samples,
+and 100 nF of bypass, itl4=100 or a 1 kOhm source for the logic pulse only
+moved the failure (scratch reruns of the failing samples). The benches of the
+specification's rows have fed vdd through 1 mOhm since then.
+
+The supply bench runs the tester sequence through 1 ohm and 1 nF. Its three
+corners ran through, but of four mismatch samples at tt on the extracted core,
+sample 2 logged two time reversals in the Icarus shim, at 161.0 and 261.1 us,
+and sample 4 logged 190 of them from reset release at 160.6 us on and stopped
+at 282.9 us with a time step too small at vdd (``signoff sim`` of the supply
+bench at tt with four samples). The same sample with the schematic core ran
+through (scratch run to 300 us).
+
+The cause is in the co-simulation. ngspice's d_cosim advances Icarus to each
+time point that the analog solver tries, and it cannot abandon a time step.
+When the solver then rejects that point and steps back, the logic is already
+ahead of it and reports a time reversal, and its later pulse edges come at
+times that the solver has passed. The reversals fall on test-mode pulse
+edges, and none has been logged with the stiff feed (CI runs of commits
+ec7f377 to 19fb3ff), so the soft supply is what makes the solver step back
+there. Once enough reversals pile up, a pulse edge falls behind the solver and
+it can no longer step past it. signoff voids any run that logs
+a time reversal, so sample 2 is voided too.
+
+No mend is in place. One would need a co-simulation that can step back, or
+logic that never sees a rejected time point. The specification's rows
+therefore stay on the stiff feed. The supply bench's corner rows run in CI, its
+mismatch rows are listed in signoff/pending, and ``make supply-stop`` runs
+tests/cases/supply_stop/stop.sp, which stops in sample 4 as above.
 
 4 Normal-mode tail settling after reset
 ---------------------------------------
