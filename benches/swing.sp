@@ -79,6 +79,7 @@ end
 
 * ---- gain loss -----------------------------------------------------------------
 let gain_loss_pct = 100 * (1 - $gain_last / $gain_small)
+let gain_change_pct = abs(gain_loss_pct)
 let compression_pct = 100 * (1 - $gain_last / $gain_small_tran)
 let ac_tran_pct = 100 * (1 - $gain_small_tran / $gain_small)
 let vd_abs = abs(vd)
@@ -93,7 +94,7 @@ let vsd_p = v(xcore.xgain.sp) - v(outp)
 let vsd_n = v(xcore.xgain.sn) - v(outn)
 meas tran vsd_min_p_v min vsd_p from=$&t_last to=$&t_stop
 meas tran vsd_min_n_v min vsd_n from=$&t_last to=$&t_stop
-print gain_loss_pct compression_pct ac_tran_pct
+print gain_loss_pct gain_change_pct compression_pct ac_tran_pct
 rusage totiter tranpoints trantime
 .endc
 .end

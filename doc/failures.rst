@@ -153,26 +153,93 @@ the tester at tt).
 5 Gain loss of 2.6 to 3.0% at full swing
 ----------------------------------------
 
-The swing bench loses 3.0% (tt), 2.7% (slow) and 2.6% (fast) of the 20 kHz
+The swing bench lost 3.0% (tt), 2.7% (slow) and 2.6% (fast) of the 20 kHz
 gain at 0.3 V differential peak, against the 1% target (CI run of commit
-19fb3ff). The loss is the same
-without input offset (a ``signoff sim`` at tt), and the injectors keep 0.45 V
-or more of source-drain voltage, so it is not the headroom case of DR3.
+19fb3ff), and the ac response peaked 0.15 to 0.24 dB near 10 kHz above its
+20 kHz value. The loss was the same without input offset (a ``signoff sim``
+at tt), and the injectors kept 0.45 V or more of source-drain voltage, so it
+is not the headroom case of DR3. With both servo outputs held by fixed
+sources at their operating point, the loss is under 0.02% (scratch run at
+tt), so all of it comes from the servos.
 
-A scratch run of the swing deck at tt with more tone amplitudes gave losses of 0.09%, 0.70%, 1.8% and 2.5% at 0.03, 0.1, 0.2 and 0.3 V peak,
-against a 3 mV tone. At 3 mV the injector gate carries an in-phase component
-of -0.36% of the output, and k R/2 of about 13.8 turns it into 5% of positive
-feedback. At 0.3 V the servo input pair is driven far past its linear range,
-the component falls to -0.17%, and the boost to 2.3%. The difference is the
-loss. The injector gate lags an ideal integrator by about 45 degrees at
-20 kHz, which is where the in-phase part comes from. The nanoamp mirror nodes
-of the servo's first stage are the likely source of that lag; this was not
-checked node by node.
+A scratch run of the swing deck at tt with more tone amplitudes gave losses
+of 0.09%, 0.70%, 1.8% and 2.5% at 0.03, 0.1, 0.2 and 0.3 V peak, against a
+3 mV tone. At 3 mV the injector gate carried an in-phase component of -0.34%
+of the output, and k R/2 of about 13.8 turns it into 5% of positive feedback.
+At 0.3 V the servo input pair is driven far past its linear range and the
+component falls to -0.16%. The difference is the loss. The servo's own
+response from output to injector gate lagged an ideal integrator by 47
+degrees at 20 kHz (scratch ac run at tt). The mirror nodes set the lag: da
+and db carried 2 nA on 125 um2 of PMOS gate, with poles near 35 kHz, and y
+carried 0.5 nA on 50 um2 of NMOS gate, with its pole near 30 kHz.
 
-Faster mirror nodes (smaller devices) would shrink the in-phase part at the
-cost of servo offset, and a filter ahead of the servo inputs costs phase
-margin in reset and test mode. Neither has been tried, and the swing row
-stays pending.
+Three changes were tried, each at every corner.
+
+Zero from Rz. Raising Rz from 154 to 1000 squares puts the zero
+1/(Cc (Rz - 1/gm2)) near 35 kHz. With the old mirrors, the ac peak fell to
+0.026 dB (tt), 0.002 dB (slow) and 0.098 dB (fast), the swing loss to 1.27%,
+0.80% and 1.75%, and the reset-mode margin to 46.5, 44.0 and 51.0 degrees
+(scratch ac, swing and loop runs). At 1200 squares the fast peak is 0.070 dB,
+the loss is still 1.69% at fast, and the reset-mode margin falls to 30.5
+degrees at slow. The zero does not follow the poles across corners. The
+poles follow I/(n UT) over the gate capacitance, while the zero follows rppd
+and cap_cmim, so the slow corner (cold, wcs) gets the most lead and the least
+lag, and the fast corner (hot, bcs) the reverse.
+
+Division moved into the NMOS mirror. Side a now copies ia one to one into y,
+and a 4:1 NMOS mirror passes a quarter on, while side b still divides by four
+in its PMOS mirror. Every mirror node then carries 2 nA. With the kit's
+mismatch coefficients (7 mV um for the hv NMOS, 4.5 mV um for the hv PMOS) the
+servo's input offset sigma is 2.61 mV, against 2.63 mV before, because the
+NMOS mirror, the largest term, gains area. The poles moved to 56 kHz (da),
+58 kHz (db) and about 53 kHz (y), and the lag at 20 kHz fell to 30 degrees
+(scratch ac run at tt). The ac peak alone fell to 0.023 dB (tt), 0.016 dB
+(slow) and 0.044 dB (fast), but the swing loss only to 2.46% (tt) and 1.99%
+(fast) (scratch runs). A further factor of two in pole frequency at the
+same offset is not available from sizes, since each node's pole scales as
+its current over its gate area and its offset as one over the root of that
+area.
+
+Both together. With the new mirrors and Rz at 1000 squares (260 kOhm), the
+figures are those of the table below (``signoff sim`` of each bench at each
+corner). The reset-mode margin rises, since the smaller mirror devices move
+the reset-mode inner poles up as well.
+
+==============================  ========  ========  ========
+Figure                          tt        slow      fast
+==============================  ========  ========  ========
+swing gain_loss_pct, %          0.05      -0.60     0.15
+ac gain_db, dB                  48.14     49.13     46.83
+ac gain_peak - gain_db, dB      0.003     0.012     0.002
+ac f3db_hz, kHz                 232.1     220.9     245.9
+ac fhp_hz, kHz                  1.68      1.65      1.63
+loop pm_deg, deg                89.5      90.4      88.6
+loop pm_reset_deg, deg          54.3      51.8      58.8
+tester offset_mv, mV            0.0017    0.0015    0.0026
+==============================  ========  ========  ========
+
+The corner spread of the zero is still there. The compression against the
+transient's own small-signal gain reads -0.59% (slow), -0.02% (tt) and 0.67%
+(fast), so the slow corner gains 0.6% at full swing. The swing figure also
+carries a numerical part: at the decks' default reltol of 1e-3 the
+transient's gain differs from a run at reltol 1e-4 by up to 0.5%, and at
+1e-4 gain_loss_pct and compression_pct agree within 0.03% (scratch reruns of
+the swing deck at tt and fast). A zero resistor that follows n UT over the
+tail current, such as a MOS device biased from a copy of the tail, would
+remove the spread of the lead. It needs new devices and has not been built.
+
+The tester's mismatch run at tt (``signoff sim`` with ten samples) gave an
+output offset of 4.19 mV at worst (sample 3) over eight samples, against
+7.77 mV before (CI run of commit 19fb3ff). Samples 5 and 7 stopped with a
+time step too small at vdd, at 718 us and 335 us, which is the failure of
+section 3. Just before the stop in sample 7, phi rings by 3 mV with
+alternating sign from one time step to the next (scratch rerun of the sample
+to 345 us). The same sample runs through with the former servo and stops
+with the new mirrors alone (scratch reruns to 420 us). With the wire load
+at x set to 5.01 fF in place of 5 fF, sample 7 runs past 345 us (scratch
+rerun), so the stop follows the time-step sequence rather than the circuit.
+The rows test_offset_mc and precheck_mc have no value for those two samples
+until the cause of section 3 is found.
 
 6 Divider tails 13% high
 ------------------------
