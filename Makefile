@@ -59,7 +59,7 @@ $(GDS): layout/pc_core.py
 extracted: $(EXTRACTED)
 
 $(EXTRACTED): $(GDS) $(CORE_SCHEMATIC) tools/reduce_netlist.py
-	signoff extract $(CORE) pc_core
+	signoff extract -D extracted= $(CORE) pc_core
 	$(PYTHON) tools/reduce_netlist.py build/extracted/pc_core.spice $@
 
 core: extracted

@@ -22,13 +22,16 @@ OUTPUT = ROOT / "build" / "gds" / "pc_core.gds"
 # ---- pc_servo sizes (um), as in blocks/pc_servo.spice ---------------------------
 SERVO = {
     "input":  dict(w=20,  l=5,   ng=2),    # XMA, XMB, each drawn as single fingers
-    "mirror": dict(w=20,  l=5,   ng=4),    # XMPA, XMPB
-    "copy":   dict(w=5,   l=5,   ng=1),    # XMQA, XMQB
-    "sink":   dict(w=5,   l=5,   ng=1),    # XMNY, XMNX
+    "mirror": dict(w=7.5, l=5,   ng=2),    # XMPA
+    "divide": dict(w=12,  l=5,   ng=4),    # XMPB
+    "copy":   dict(w=7.5, l=5,   ng=2),    # XMQA
+    "part":   dict(w=3,   l=5,   ng=1),    # XMQB
+    "sink":   dict(w=16,  l=5,   ng=4),    # XMNY
+    "quart":  dict(w=4,   l=5,   ng=1),    # XMNX
     "driver": dict(w=10,  l=1,   ng=2),    # XMP2
     "bias":   dict(w=4,   l=2,   ng=2),    # XMN2
     "cc":     dict(w=115, l=116),          # XCC, cap_cmim
-    "rz":     dict(w=1,   l=154),          # XRZ, rppd
+    "rz":     dict(w=1,   l=1000),         # XRZ, rppd
 }
 
 # ---- layers ----------------------------------------------------------------------
@@ -504,9 +507,9 @@ def shunt(d, x0, y0):
 # outp copy is mirrored. The riser columns fall inside the devices they serve,
 # so a change of MOS sizes needs a look at them; Rz and Cc follow SERVO.
 
-RISERS = {"in": 2.0, "y": 5.5, "da": 7.5, "ref": 9.5, "db": 11.0,
-          "vbn": 13.0, "x": 15.0, "out": 20.0, "vdd": 24.0, "vss": 25.5}
-BLOCK  = 28.0     # width of the device rows
+RISERS = {"in": 2.0, "y": 5.5, "da": 7.5, "ref": 9.5, "vbn": 13.0,
+          "db": 17.0, "x": 22.0, "out": 24.0, "vdd": 27.0, "vss": 28.5}
+BLOCK  = 31.0     # width of the device rows
 MIM    = 5625     # largest MIM the kit allows, um2 (MIM.g)
 
 
@@ -515,10 +518,10 @@ def servo():
     d = Drawing("servo")
     split = SERVO["input"]
     piece  = mos("n", split["w"] / split["ng"], split["l"], 1)
-    sink   = mos("n", **SERVO["sink"])
+    sink, quart = mos("n", **SERVO["sink"]), mos("n", **SERVO["quart"])
     bias   = mos("n", **SERVO["bias"])
-    mirror = mos("p", **SERVO["mirror"])
-    copy   = mos("p", **SERVO["copy"])
+    mirror, divide = mos("p", **SERVO["mirror"]), mos("p", **SERVO["divide"])
+    copy, part = mos("p", **SERVO["copy"]), mos("p", **SERVO["part"])
     driver = mos("p", **SERVO["driver"])
 
     # ---- nmos rows
@@ -528,8 +531,8 @@ def servo():
     output.oxide(GAP, GAP + bias.width)
     sinks = Row(d, output.top + PITCH, sink.height, [("y/g",)], [("vss",), ("y", "x", "z")])
     sinks.mos(sink, GAP, "y/g", "vss", "y")
-    sinks.mos(sink, 2 * GAP + sink.width, "y/g", "vss", "x")
-    sinks.oxide(GAP, 2 * GAP + 2 * sink.width)
+    sinks.mos(quart, 2 * GAP + sink.width, "y/g", "vss", "x")
+    sinks.oxide(GAP, 2 * GAP + sink.width + quart.width)
     ties.append(sinks.top + 1.0)
     pair = Row(d, ties[-1] + 1.0, piece.height, [("in",), ("ref",)],
                [("itail",), ("da",), ("db",)])
@@ -544,20 +547,21 @@ def servo():
 
     # ---- pmos rows, one well at vdd
     mirrors = [Row(d, ties[-1] + 1.0, mirror.height, [("da/g",)], [("vdd",), ("da",)])]
-    mirrors.append(Row(d, mirrors[0].top + PITCH, mirror.height, [("db/g",)], [("vdd",), ("db",)]))
-    copies = Row(d, mirrors[1].top + PITCH, copy.height, [("da/g", "db/g", "x/g")],
-                 [("vdd",), ("y", "x", "out")])
-    for row, net in zip(mirrors, ("da", "db")):
+    mirrors.append(Row(d, mirrors[0].top + PITCH, divide.height, [("db/g",)],
+                       [("vdd",), ("db",)]))
+    copies = Row(d, mirrors[1].top + PITCH, max(copy.height, driver.height),
+                 [("da/g", "db/g", "x/g")], [("vdd",), ("y", "x", "out")])
+    for row, device, net in zip(mirrors, (mirror, divide), ("da", "db")):
         row.ntap(GAP, "vdd")
-        row.mos(mirror, 3.0, net + "/g", "vdd", net)
-        row.ntap(4.0 + mirror.width, "vdd")
+        row.mos(device, 3.0, net + "/g", "vdd", net)
+        row.ntap(4.0 + device.width, "vdd")
     copies.ntap(GAP, "vdd")
     x = 3.0
-    for part, gate, drain in ((copy, "da/g", "y"), (copy, "db/g", "x"), (driver, "x/g", "out")):
-        copies.mos(part, x, gate, "vdd", drain)
-        x += part.width + GAP
+    for device, gate, drain in ((copy, "da/g", "y"), (part, "db/g", "x"), (driver, "x/g", "out")):
+        copies.mos(device, x, gate, "vdd", drain)
+        x += device.width + GAP
     copies.ntap(x, "vdd")
-    d.rect(NWELL, 0.38, mirrors[0].y - 0.62, 5.62 + mirror.width, copies.y + copies.height + 0.62)
+    d.rect(NWELL, 0.38, mirrors[0].y - 0.62, 5.62 + divide.width, copies.y + copies.height + 0.62)
 
     # ---- Rz, straight segments in series, both ends at the bottom
     count = 2 * math.ceil(SERVO["rz"]["l"] / 160)
