@@ -26,12 +26,21 @@ IINJP  vss   gatep   dc 0 ac 0
 set num_threads=1
 
 * The servo nodes need a long pseudo-transient for their operating point.
+* On the extracted core at 3.6 V the pseudo-transient ended in NaN at every
+* node, with trap at 27 C and 0 C and with gear at 0 C (make crossings). Gear,
+* 1 pS from each node to ground and, in reset mode, 0.1 us steps over 1 ms
+* carry it through; 1 pS is under 0.1% of the conductance at the servo's 2 nA
+* mirror nodes, and the loops settle in reset within 60 us (startup).
+option method=gear rshunt=1e12
 optran 0 0 0 10u 100m 0
 
 * ---- normal, test and reset tails ----------------------------------------------
 let step = 0
 foreach tail 3.906e-9 62.5e-9 1e-6
   alter idiv dc = $tail
+  if step = 2
+    optran 0 0 0 0.1u 1m 0
+  end
   set mode = "$&step"
   let step = step + 1
   alter vinjp acmag = 1

@@ -20,6 +20,10 @@ XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
 set num_threads=1
 
 * The servo nodes need a long pseudo-transient for their operating point.
+* As in the loop bench: with trap the pseudo-transient ended in NaN at every
+* node in one mismatch sample at tt on the extracted core (a signoff run of
+* the work tree). Gear and 1 pS from each node to ground carry it through.
+option method=gear rshunt=1e12
 optran 0 0 0 10u 100m 0
 
 * ---- rejection at each corrected input offset --------------------------------

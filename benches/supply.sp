@@ -7,8 +7,9 @@
 .include blocks/pc_core.spice
 
 * ---- supply feed ---------------------------------------------------------------
-* 1 ohm of supply resistance against the 1 nF of on-chip decoupling.
+* 1 ohm of supply resistance against 1 nF of on-chip decoupling.
 .param rsupply   = 1
+CDD    vdd       vss  1n
 
 .param t_end     = 1010u
 

@@ -36,10 +36,10 @@ set num_threads=1
 * reltol stays at its default. At 1e-4 the first edge out of the dac bridge
 * ends the run with a timestep too small inside pc_lshift.
 * XSPICE cuts trtol to 1, which doubles the run for no change in the figures.
-* With 1 ohm at the supply, gear and trap alike stopped one run in five with a
-* time step too small at a test-mode pulse. A stiff supply and trap ran every
-* sample through.
-option method=trap xtrtol=7
+* Trap rings on the internal gate nodes of the kit buffer and the level
+* shifter, and the ringing stopped runs at pulse edges; gear damps it
+* (failures, section 3).
+option method=gear xtrtol=7 rshunt=1e12
 save outp outn xtop.vcm inp inn vdd vdd#branch
 
 * d_cosim can't step back. Steps above 10 ns let the analog solver retreat past

@@ -1,14 +1,14 @@
 * ------------------------------------------------------------------------------
 * whole_circuit.inc        purecouple with its logic, supplies and loads
 * ------------------------------------------------------------------------------
-* The deck sets t_ramp, t_release, t_tone, tone, ripple and rsupply, and drives
+* The deck sets t_ramp, t_release, t_tone, tone, ripple and rsupply, adds any
+* bypass capacitor at vdd, and drives
 * op, on and test_a.
 
 * ---- supplies and reference ----------------------------------------------------
 VDD    vdd_ramp  0    pwl(0 0 {t_ramp} {vdd})
 VRIP   vdd_src   vdd_ramp  sin(0 {ripple} 10k {t_tone})
 RDD    vdd_src   vdd  {rsupply}
-CDD    vdd       vss  1n
 VDDL   vdd_logic 0    pwl(0 0 {t_ramp} {vdd_logic})
 VDDB   vdd_buf   0    pwl(0 0 {t_ramp} {vdd_logic})
 VSS    vss       0    0
@@ -37,7 +37,14 @@ ACTL   [rst_a test_a]  [rst_n test]  bridge_in
 * ---- logic ---------------------------------------------------------------------
 * The first node of each vector is the most significant bit of the port.
 ALOG   [clk rst_n test]  [pulse_d]  pc_pulse_model
+* Icarus runs only over accepted steps, and an output that it makes more than
+* the delay before the end of a step makes d_cosim cut the step short. A cut
+* step that the solver then rejects leaves Icarus ahead of it, so the delay
+* exceeds the decks' 10 ns step limit. It stays off the clock's 10 ns grid:
+* a bridge edge on a clock edge stopped runs with a time step of 1e-20 s
+* (failures, section 3).
 .model pc_pulse_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pc_pulse.vvp"]
++                         delay=12.5n
 ADAC   [pulse_d]  [pulse_l]  bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2}
 +                            t_rise=100p t_fall=100p)

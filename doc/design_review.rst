@@ -105,3 +105,101 @@ the fix or the reason for none, and the test or run that covers it. Runs are
        test_offset_mc (CI). In the CI run of
        commit ec7f377, three of the ten samples read 5.0 to 5.7 mV at the
        pre-check and would have been voided by a 5 mV check.
+   * - DR8
+     - The servo's nanoamp mirror nodes put poles near the passband, so the
+       ac response peaked 0.15 to 0.24 dB near 10 kHz and the gain fell 2.6
+       to 3.0% at 0.3 V differential peak.
+     - serious
+     - The servo's division moved into a 4:1 NMOS mirror, so every mirror
+       node carries 2 nA, and Rz of 1000 squares gives a lead zero near
+       35 kHz (failures, section 5). The zero's spread over the corners is
+       left.
+     - rows swing (1%) and passband_peak (0.1 dB, the project's own) at
+       every corner on the extracted core; the tester's 20 kHz gain against
+       the ac bench's at each corner in the README (CI).
+   * - DR9
+     - The psrr bench ran with no input offset, so the two injectors carried
+       one current and the halves cancelled.
+     - serious
+     - psrr runs at input offsets of 0 and plus and minus 25 mV and prints
+       the worst. The tester puts 10 mV at 10 kHz on vdd in its normal-mode
+       window and fits it beside the 20 kHz tone.
+     - row psrr at every corner; rows supply_rejection (every corner) and
+       supply_rejection_mc (ten samples) of the project's own, 46 dB (CI).
+   * - DR10
+     - The whole circuit ran only with vdd fed through 1 mOhm.
+     - serious
+     - The cause of the stop at 1 ohm was found in the co-simulation, which
+       cannot abandon a time step (failures, section 3); it is not mended.
+       The specification's rows stay on the stiff feed, and the supply
+       bench runs the tester sequence through 1 ohm and 1 nF.
+     - rows supply_gain and supply_offset at every corner (CI);
+       supply_gain_mc and supply_offset_mc are listed in signoff/pending,
+       and ``make supply-stop`` runs the stopping deck of tests/cases/.
+   * - DR11
+     - Once the core is drawn, the loop bench has no net left to break
+       between the servo output and the injector gate.
+     - serious
+     - Each servo output and the injector gate it drives are separate ports
+       of pc_core (servop and ctlp, servon and ctln), joined by name in
+       purecouple.spice and in the decks. The loop bench combines voltage
+       and current injection at the break (failures, section 8).
+     - loop bench on the extracted pc_core at every corner, rows stability
+       and stability_reset (CI).
+   * - DR12
+     - A circuit fault planted in a drawn block no longer reaches a bench.
+     - serious
+     - The circuit fault vcm_divider_transposed edits pc_divider, which
+       stays schematic, and is caught by row gain. The slip in the core is
+       the layout fault servo_ties_dropped, a patch to the layout script,
+       caught by the project's LU.b measurement.
+     - faults check of both configurations (CI).
+   * - DR13
+     - The divider's diode node settled in 36 to 41 us against 20 us.
+     - moderate
+     - The averaging node holds 0.38 pF and a gate follower drives the
+       mirror gates; the ripple filter has 100 um resistors and 0.73 pF
+       (failures, section 4).
+     - rows divider_settle_normal and divider_ripple at every corner (CI);
+       the crossings in doc/crossings.rst.
+   * - DR14
+     - A transient bench of its own for supply rejection would add about
+       184 CPU minutes to CI.
+     - serious
+     - The supply sine rides in the tester's normal-mode window (DR9); the
+       1 ohm bench runs once a corner and four mismatch samples.
+     - CI wall time in the README.
+   * - D1
+     - With the gate follower, the normal-mode tail settles too slowly when
+       hot: 25.5 us at ss, 3.0 V and 70 C against 20 us.
+     - moderate
+     - None. Three attempts on the divider are recorded (failures, section
+       4); the crossing is kept as a row of the project's own.
+     - row divider_settle_normal_crossing (slow and fast at 0 C and 70 C),
+       listed in signoff/pending with its figure; doc/crossings.rst.
+   * - D2
+     - Cold and under mismatch the tail undershoots and rings before it
+       settles: 26.6 us at ff, 3.6 V and 0 C, 27.1 us at ss with bcs
+       passives, and three of ten slow mismatch samples over 20 us in the
+       reviewer's scratch runs. The follower's size is already at its
+       optimum.
+     - moderate
+     - None, as D1. ss with bcs passives cannot be reached by a row's
+       temperature or supply, so it stands in signoff/pending under a key of
+       the project's own.
+     - row divider_settle_normal_crossing; make crossings (ss_bcs).
+   * - D3
+     - Cold at the fast corner, the normal-mode ripple exceeds 5%: 6.85% at
+       ff, 3.6 V and 0 C with bcs passives.
+     - moderate
+     - None, as D1.
+     - row divider_ripple_crossing, listed in signoff/pending with its
+       figure; doc/crossings.rst.
+   * - D4
+     - The divider rows are judged only at the three corners, none of which
+       reaches the cases of D1 to D3.
+     - serious
+     - Rows of the project's own at the crossings that a corner's
+       temperature or supply reaches, and make crossings for the rest.
+     - rows divider_ripple_crossing, divider_settle_test_crossing and
+       divider_settle_normal_crossing (CI); doc/crossings.rst.

@@ -57,22 +57,41 @@ at 282.9 us with a time step too small at vdd (``signoff sim`` of the supply
 bench at tt with four samples). The same sample with the schematic core ran
 through (scratch run to 300 us).
 
-The cause is in the co-simulation. ngspice's d_cosim advances Icarus to each
-time point that the analog solver tries, and it cannot abandon a time step.
-When the solver then rejects that point and steps back, the logic is already
-ahead of it and reports a time reversal, and its later pulse edges come at
-times that the solver has passed. The reversals fall on test-mode pulse
-edges, and none has been logged with the stiff feed (CI runs of commits
-ec7f377 to 19fb3ff), so the soft supply is what makes the solver step back
-there. Once enough reversals pile up, a pulse edge falls behind the solver and
-it can no longer step past it. signoff voids any run that logs
-a time reversal, so sample 2 is voided too.
+With the servo's divided NMOS mirror drawn and extracted, the tester failed
+at the stiff feed as well. Of its first four mismatch samples at tt, sample
+1 logged 836 time reversals, sample 2 three and sample 4 nine, from the
+first test-mode pulse at 160.65 us on (``signoff sim`` of the tester with
+ten samples, stopped after the first four). Changes of one setting each,
+tried on the failing samples (scratch runs, and ``signoff sim`` of the
+tester and supply benches with every corner and sample), each moved the
+failures to other samples or turned reversals into stops: gear, bridge edges
+of 1 ns or 2 ns, a 5 ns step limit, a 1 kOhm or RC feed to the kit buffer, no
+bypass capacitor at vdd, and 1 pS from each node to ground. With 1 ns edges
+and no bypass, 6 of 13 tester runs stopped; with 2 ns edges nearly all did.
+Two causes were then told apart.
 
-No mend is in place. One would need a co-simulation that can step back, or
-logic that never sees a rejected time point. The specification's rows
-therefore stay on the stiff feed. The supply bench's corner rows run in CI, its
-mismatch rows are listed in signoff/pending, and ``make supply-stop`` runs
-tests/cases/supply_stop/stop.sp, which stops in sample 4 as above.
+Time reversals. d_cosim runs Icarus only over a time step that the solver
+has accepted. When Icarus makes an output more than the model's output delay
+(1 ns by default) before the end of that step, d_cosim cuts the step short
+to just after the output, so that the analog side sees it in time. A clock
+edge can lie up to the 10 ns step limit before the end of a step, so nearly
+every pulse edge cut a step. When the shortened step then failed, the solver
+stepped back behind the time that Icarus had already reached, and Icarus
+logged a reversal. With the output delay set to 10 ns, the step limit, an
+output always reaches the analog side ahead of its time and no step is cut.
+The samples that had logged 2 to 943 reversals logged none (scratch reruns
+of samples 1, 2, 4, 6 and 9 to 300 us). The pulse train then lags the clock
+by 10 ns, which no row of the whole circuit reads.
+
+Stops at pulse edges. Every stop fell on the first time point of a bridge
+edge, where Newton failed at each smaller step down to 1e-20 s, reported at
+vdd. A scratch rerun that saved every node up to such a stop showed the
+internal gate nodes of the PSP devices in the kit buffer and the level
+shifter, and the buffer and level-shifter nodes themselves, alternating by
+0.2 to 2 mV from one time point to the next before the edge. That is the
+undamped ringing of the trapezoidal rule on nodes whose time constants are
+far below the step. The benches therefore integrate with gear, which damps
+it; gear had caused more reversals only while steps were still cut.
 
 4 Normal-mode tail settling after reset
 ---------------------------------------
@@ -279,3 +298,35 @@ a current at the same break and combines the two ratios by Middlebrook's
 method. The spurious crossing is gone, and on the schematic at tt the margins
 moved by 0.4 degrees (normal and test) and 1.2 degrees (reset) from the
 voltage-only figures (``signoff sim`` at tt, both methods).
+
+9 Operating point lost in NaN on the extracted core
+---------------------------------------------------
+
+The loop bench gave no value at ss, 3.6 V and 0 C and at tt, 3.6 V and 27 C
+(make crossings on commit f25e2dd): the pseudo-transient that stands in for
+the operating point ended with a time step too small and NaN at every node.
+The rppd segments of the extracted core logged voltages over the model's
+vmax on the way. The first two modes solved and the reset mode, with 1 uA
+servo tails, failed. The same deck at tt and 3.6 V on the schematic ran
+through (``signoff sim`` with --schematic). Scratch reruns of the failing
+deck compared:
+
+==============================================================  ==========  ==========
+Pseudo-transient                                                tt, 3.6 V   ss, 3.6 V
+==============================================================  ==========  ==========
+trap, 10 us steps (as before)                                   NaN         NaN
+trap, supply ramped over 10 us                                  NaN         (not run)
+trap, 20 us steps                                               NaN         (not run)
+gear                                                            met         NaN
+gear, gmin 1e-10                                                (not run)   NaN
+gear, 1 pS from each node to ground                             NaN         met
+gear, 1 pS to ground, reset mode at 0.1 us steps over 1 ms      met         met
+trap, reset mode at 0.1 us steps over 1 ms                      NaN         (not run)
+==============================================================  ==========  ==========
+
+The loop bench now uses the last of these, and rows stability_crossing and
+stability_reset_crossing hold the two crossings. In a ``signoff run`` of the
+work tree the psrr bench lost one mismatch sample at tt the same way, in
+its third operating point; it now uses gear and 1 pS as well. 1 pS is
+under 0.1% of the conductance at the servo's 2 nA mirror nodes. The ac and
+noise benches have not shown it and are unchanged.

@@ -66,3 +66,14 @@ def test_garbled_header(tmp_path):
     path.write_text("name;place;figure\ngain;tt;47\n")
     with pytest.raises(SystemExit, match="header lacks"):
         crossings.read_values(path)
+
+
+def test_row_without_value_is_listed():
+    limits = dict(LIMITS, stability=(45, None, "deg", "loop"))
+    values = [("stability", "ss_hot", 89.6, "extracted")]
+    others = crossings.read_values(CASES / "values.csv")
+    results = {bench: values if bench == "loop" else others for bench, _ in crossings.BENCHES}
+    text, missed = crossings.report(results, limits, "a test run")
+    gaps = {corner for bench, row, corner, value in missed if row == "stability"}
+    assert gaps == {corner for corner, _ in crossings.CORNERS} - {"ss_hot"}
+    assert all(value is None for _, row, _, value in missed if row == "stability")

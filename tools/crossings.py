@@ -3,6 +3,7 @@
 # crossings.py             block benches at the crossings of the ranges
 # ------------------------------------------------------------------------------
 import argparse
+import concurrent.futures
 import csv
 import datetime
 import math
@@ -55,7 +56,8 @@ def read_limits(paths):
         for row in data.get("spec", []):
             if "stretch" in row or "samples" in row:
                 continue
-            limits[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""))
+            bench = row.get("figure", "").split(".")[0]
+            limits[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), bench)
     return limits
 
 
@@ -86,7 +88,7 @@ def read_values(path):
 
 
 def status(value, limit):
-    low, high, _ = limit
+    low, high = limit[:2]
     if value is None:
         return "no value"
     if low is not None and value < low:
@@ -97,7 +99,7 @@ def status(value, limit):
 
 
 def limit_text(limit):
-    low, high, unit = limit
+    low, high, unit = limit[:3]
     if low is not None and high is not None:
         return f"{low:g} to {high:g} {unit}".strip()
     if low is not None:
@@ -144,6 +146,12 @@ def report(results, limits, run_name):
         lines += ["", f"{bench} ({block})", "-" * len(f"{bench} ({block})"), ""]
         lines.append(f"The {bench} bench gave the figures below.")
         lines.append("")
+        # A run that gave no figure leaves its row out of values.csv; each row
+        # of this bench then stands at each crossing with no value.
+        present = {(row, corner) for row, corner, _, _ in values}
+        values = values + [(row, corner, None, "")
+                           for row, limit in limits.items() if limit[3:] == (bench,)
+                           for corner, _ in CORNERS if (row, corner) not in present]
         rows = []
         for row, corner, value, netlist in values:
             if row not in limits:
@@ -173,15 +181,16 @@ def report(results, limits, run_name):
 # Main
 # ------------------------------------------------------------------------------
 
-def simulate(bench, jobs):
-    out = ROOT / "build" / "signoff" / f"crossings_{bench}"
-    corners = ",".join(name for name, _ in CORNERS)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "--samples", "0",
-               "-j", str(jobs), "--out", str(out)]
+def simulate(bench, corner):
+    """One bench at one crossing, so that a run that fails costs only its own figures."""
+    out = ROOT / "build" / "signoff" / f"crossings_{bench}_{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+               "-j", "1", "--out", str(out)]
     print(" ".join(command), flush=True)
-    done = subprocess.run(command, cwd=ROOT)
+    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL)
     if done.returncode != 0:
-        print(f"crossings: signoff sim {bench} exited {done.returncode}", file=sys.stderr)
+        print(f"crossings: signoff sim {bench} at {corner} exited {done.returncode}; "
+              f"see {out}", file=sys.stderr)
     return read_values(out / "spec" / "values.csv")
 
 
@@ -193,7 +202,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     limits = read_limits([ROOT / path for path in LIMITS])
-    results = {bench: simulate(bench, args.jobs) for bench, _ in BENCHES}
+    jobs = [(bench, corner) for bench, _ in BENCHES for corner, _ in CORNERS]
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        done = list(pool.map(lambda job: simulate(*job), jobs))
+    results = {bench: [] for bench, _ in BENCHES}
+    for (bench, _), values in zip(jobs, done):
+        results[bench] += values
     stamp = datetime.date.today().isoformat()
     text, missed = report(results, limits, f"make crossings on {args.run_name}, {stamp}")
     (ROOT / OUTPUT).write_text(text)

@@ -2,15 +2,17 @@
 * ------------------------------------------------------------------------------
 * stop.sp                  power-up, reset and test mode through 1 ohm
 * ------------------------------------------------------------------------------
-* Mismatch sample 4 at tt logs time reversals in the Icarus shim from the
-* first test-mode pulse on, and stops at 282.9 us with a time step too small
-* at vdd. make supply-stop runs it through tools/supply_stop.toml.
+* With 1 nF of bypass at vdd, mismatch sample 4 at tt stops at 179.8 us with
+* a time step too small at vdd, at the start of a bridge edge (extracted core,
+* 1 ns bridge edges). The benches now run without the capacitor (failures,
+* section 3). make supply-stop runs this deck through tools/supply_stop.toml.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include blocks/purecouple.spice
 .include blocks/pc_core.spice
 
 * ---- sequence, as in the tester to 300 us --------------------------------------
 .param rsupply   = 1
+CDD    vdd       vss  1n
 .param t_ramp    = 10u
 .param t_release = 160u
 .param t_step    = 260u
