@@ -69,7 +69,7 @@ plot: gds
 	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/pc_core_layout.png
 
 # ---- the 1 ohm stop, outside CI ------------------------------------------------
-# Sample 4 stops with a time step too small; the others reach 300 us.
+# Samples 1, 2 and 4 stop with a time step too small; sample 3 reaches 300 us.
 supply-stop: logic extracted
 	signoff sim tools/supply_stop.toml supply_stop --corner tt --samples 4
 

@@ -7,7 +7,7 @@
 .include blocks/pc_core.spice
 
 * ---- supply feed ---------------------------------------------------------------
-* The specification's rows use a stiff feed; see doc/failures.rst, section 3.
+* The specification's rows use a stiff feed (Design failures, section 3).
 .param rsupply   = 1m
 
 .param t_end     = 1010u

@@ -38,7 +38,7 @@ set num_threads=1
 * XSPICE cuts trtol to 1, which doubles the run for no change in the figures.
 * Trap rings on the internal gate nodes of the kit buffer and the level
 * shifter, and the ringing stopped runs at pulse edges; gear damps it
-* (failures, section 3).
+* (Design failures, section 3).
 option method=gear xtrtol=7 rshunt=1e12
 save outp outn xtop.vcm inp inn vdd vdd#branch
 

@@ -42,7 +42,7 @@ ALOG   [clk rst_n test]  [pulse_d]  pc_pulse_model
 * step that the solver then rejects leaves Icarus ahead of it, so the delay
 * exceeds the decks' 10 ns step limit. It stays off the clock's 10 ns grid:
 * a bridge edge on a clock edge stopped runs with a time step of 1e-20 s
-* (failures, section 3).
+* (Design failures, section 3).
 .model pc_pulse_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pc_pulse.vvp"]
 +                         delay=12.5n
 ADAC   [pulse_d]  [pulse_l]  bridge_out

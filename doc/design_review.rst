@@ -47,8 +47,8 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - serious
      - Rdeg of 17.5 kOhm sized at wcs and 0 C.
      - swing bench at every corner. In the CI run of commit 19fb3ff the
-       injectors keep 0.45 V or more, but the gain loss is 2.6 to 3.0% from
-       another cause (failures, section 5); row swing is pending.
+       injectors kept 0.45 V or more; the gain loss of 2.6 to 3.0% seen
+       there had another cause (DR8). Row swing (CI).
    * - DR4
      - The divider averages the diode's gate voltage and gives 1.5 nA.
      - fatal
@@ -80,11 +80,10 @@ the fix or the reason for none, and the test or run that covers it. Runs are
        specification sets them for the extracted core, and the wiring
        between pc_gain and the servos is never drawn.
      - serious
-     - pc_core is to be drawn as one cell with both servos and their wiring,
-       checked in a configuration of kind analog, and ac is to simulate its
-       extracted netlist. Not built yet.
-     - signoff/pending lists the drawn core; the gain and bandwidth rows are
-       marked schematic until then.
+     - pc_core is drawn as one cell with both servos and their wiring
+       (layout/pc_core.py), checked in signoff/pc_core.toml, of kind
+       analog, and every bench simulates its extracted netlist.
+     - DRC, LVS and rows gain and bandwidth in both configurations (CI).
    * - R2
      - Start-up through reset is never simulated and its length is not
        specified.
@@ -112,7 +111,7 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - serious
      - The servo's division moved into a 4:1 NMOS mirror, so every mirror
        node carries 2 nA, and Rz of 1000 squares gives a lead zero near
-       35 kHz (failures, section 5). The zero's spread over the corners is
+       35 kHz (Design failures, section 5). The zero's spread over the corners is
        left.
      - rows swing (1%) and passband_peak (0.1 dB, the project's own) at
        every corner on the extracted core; the tester's 20 kHz gain against
@@ -129,13 +128,15 @@ the fix or the reason for none, and the test or run that covers it. Runs are
    * - DR10
      - The whole circuit ran only with vdd fed through 1 mOhm.
      - serious
-     - The cause of the stop at 1 ohm was found in the co-simulation, which
-       cannot abandon a time step (failures, section 3); it is not mended.
-       The specification's rows stay on the stiff feed, and the supply
-       bench runs the tester sequence through 1 ohm and 1 nF.
+     - The time reversals came from d_cosim cutting steps short; the
+       output delay past the step limit mends them. The stops at bridge
+       edges remain at either feed (Design failures, section 3). The
+       specification's rows stay on the stiff feed, and the supply bench
+       runs the tester sequence through 1 ohm and 1 nF.
      - rows supply_gain and supply_offset at every corner (CI);
-       supply_gain_mc and supply_offset_mc are listed in signoff/pending,
-       and ``make supply-stop`` runs the stopping deck of tests/cases/.
+       supply_gain_mc and supply_offset_mc are listed in signoff/pending
+       with the stops, and ``make supply-stop`` runs the stopping deck of
+       tests/cases/.
    * - DR11
      - Once the core is drawn, the loop bench has no net left to break
        between the servo output and the injector gate.
@@ -143,7 +144,7 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - Each servo output and the injector gate it drives are separate ports
        of pc_core (servop and ctlp, servon and ctln), joined by name in
        purecouple.spice and in the decks. The loop bench combines voltage
-       and current injection at the break (failures, section 8).
+       and current injection at the break (Design failures, section 8).
      - loop bench on the extracted pc_core at every corner, rows stability
        and stability_reset (CI).
    * - DR12
@@ -159,9 +160,9 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - moderate
      - The averaging node holds 0.38 pF and a gate follower drives the
        mirror gates; the ripple filter has 100 um resistors and 0.73 pF
-       (failures, section 4).
+       (Design failures, section 4).
      - rows divider_settle_normal and divider_ripple at every corner (CI);
-       the crossings in doc/crossings.rst.
+       the crossings in Crossings of the ranges.
    * - DR14
      - A transient bench of its own for supply rejection would add about
        184 CPU minutes to CI.
@@ -173,10 +174,10 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - With the gate follower, the normal-mode tail settles too slowly when
        hot: 25.5 us at ss, 3.0 V and 70 C against 20 us.
      - moderate
-     - None. Three attempts on the divider are recorded (failures, section
+     - None. Three attempts on the divider are recorded (Design failures, section
        4); the crossing is kept as a row of the project's own.
      - row divider_settle_normal_crossing (slow and fast at 0 C and 70 C),
-       listed in signoff/pending with its figure; doc/crossings.rst.
+       listed in signoff/pending with its figure; Crossings of the ranges.
    * - D2
      - Cold and under mismatch the tail undershoots and rings before it
        settles: 26.6 us at ff, 3.6 V and 0 C, 27.1 us at ss with bcs
@@ -194,7 +195,7 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - moderate
      - None, as D1.
      - row divider_ripple_crossing, listed in signoff/pending with its
-       figure; doc/crossings.rst.
+       figure; Crossings of the ranges.
    * - D4
      - The divider rows are judged only at the three corners, none of which
        reaches the cases of D1 to D3.
@@ -202,4 +203,4 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - Rows of the project's own at the crossings that a corner's
        temperature or supply reaches, and make crossings for the rest.
      - rows divider_ripple_crossing, divider_settle_test_crossing and
-       divider_settle_normal_crossing (CI); doc/crossings.rst.
+       divider_settle_normal_crossing (CI); Crossings of the ranges.

@@ -91,7 +91,33 @@ shifter, and the buffer and level-shifter nodes themselves, alternating by
 0.2 to 2 mV from one time point to the next before the edge. That is the
 undamped ringing of the trapezoidal rule on nodes whose time constants are
 far below the step. The benches therefore integrate with gear, which damps
-it; gear had caused more reversals only while steps were still cut.
+it; gear had caused more reversals only while steps were still cut. They
+also keep 1 pS from each node to ground, and the stiff feed has no bypass
+capacitor, which with 1 mOhm made a node of 1 ps.
+
+Gear did not remove the stops. With the output delay at 10 ns, which puts
+every bridge edge on a clock edge, 4 of 13 tester runs and 3 of 7 supply
+runs stopped, each exactly on a clock edge (``signoff sim`` of both benches
+at every corner and sample). With 12.5 ns the stops fell at the start of a
+bridge edge instead.
+
+With 12.5 ns, 7 of the 10 mismatch samples of the tester and 3 of the 4 of
+the supply bench stopped, and no corner run did (the same, with the decks as
+committed). Each stop reports a last step of 1.25e-20 s, the eighth of
+1e-19 s, a few units in the last place of the time itself at 100 us to 1 ms.
+Raising Newton's iteration limit to 40 or 100, a minimum breakpoint spacing
+of 1 or 10 ps, or a minimum step of 1e-25 s left the stop of sample 8 at the
+same time (scratch reruns), and so did 40 or 100 iterations for samples 1
+and 5. Driving the level shifter from the bridge without the kit buffer ran
+one stopping sample through, and so did removing the level shifter's edge
+aligner or raising its node capacitance to 10 fF, but single samples have
+moved with every change so far. The cause is not found. The runs that stop
+are listed in signoff/pending under the rows that they leave without a
+value, with the figures of the samples that ran.
+The specification's rows stay on the stiff feed until the stops are found.
+``make supply-stop`` runs tests/cases/supply_stop/stop.sp, the tester
+sequence to 300 us through 1 ohm and 1 nF with trap, whose samples 1, 2 and
+4 stop in this way (make supply-stop on the work tree before this note).
 
 4 Normal-mode tail settling after reset
 ---------------------------------------

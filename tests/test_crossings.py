@@ -77,3 +77,13 @@ def test_row_without_value_is_listed():
     gaps = {corner for bench, row, corner, value in missed if row == "stability"}
     assert gaps == {corner for corner, _ in crossings.CORNERS} - {"ss_hot"}
     assert all(value is None for _, row, _, value in missed if row == "stability")
+
+
+def test_rows_at_their_own_crossing_left_out(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "ripple"\nfigure = "divider.ripple_pct"\nmax = 5\n\n'
+                    '[[spec]]\nname = "ripple_cold"\nfigure = "divider.ripple_pct"\nmax = 5\n'
+                    'corners = ["fast"]\nat = { temp = 0 }\n')
+    limits = crossings.read_limits([path])
+    assert set(limits) == {"ripple"}
+    assert limits["ripple"][3] == "divider"

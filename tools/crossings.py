@@ -56,6 +56,9 @@ def read_limits(paths):
         for row in data.get("spec", []):
             if "stretch" in row or "samples" in row:
                 continue
+            # A row that sets its own temperature or supply is a crossing already.
+            if {"temp", "vdd"} & set(row.get("at", {})):
+                continue
             bench = row.get("figure", "").split(".")[0]
             limits[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), bench)
     return limits
@@ -136,6 +139,9 @@ def report(results, limits, run_name):
         "the three corners do not reach, outside CI. The rows are those of",
         f"signoff/purecouple.toml. Every figure below is from {run_name}.",
         "",
+        "pc_core is simulated from its extracted layout in every run. The Netlist",
+        "column is signoff's, which says schematic when any block of a run is one.",
+        "",
         "The crossings are listed below.",
         "",
     ]
@@ -181,9 +187,11 @@ def report(results, limits, run_name):
 # Main
 # ------------------------------------------------------------------------------
 
-def simulate(bench, corner):
+def simulate(bench, corner, reuse=False):
     """One bench at one crossing, so that a run that fails costs only its own figures."""
     out = ROOT / "build" / "signoff" / f"crossings_{bench}_{corner}"
+    if reuse:
+        return read_values(out / "spec" / "values.csv")
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "-j", "1", "--out", str(out)]
     print(" ".join(command), flush=True)
@@ -199,12 +207,14 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--run-name", required=True,
                         help="how the report names this run, e.g. the commit")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the runs of the last make crossings again")
     args = parser.parse_args(argv)
 
     limits = read_limits([ROOT / path for path in LIMITS])
     jobs = [(bench, corner) for bench, _ in BENCHES for corner, _ in CORNERS]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        done = list(pool.map(lambda job: simulate(*job), jobs))
+        done = list(pool.map(lambda job: simulate(*job, reuse=args.reuse), jobs))
     results = {bench: [] for bench, _ in BENCHES}
     for (bench, _), values in zip(jobs, done):
         results[bench] += values

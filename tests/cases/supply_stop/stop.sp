@@ -2,10 +2,11 @@
 * ------------------------------------------------------------------------------
 * stop.sp                  power-up, reset and test mode through 1 ohm
 * ------------------------------------------------------------------------------
-* With 1 nF of bypass at vdd, mismatch sample 4 at tt stops at 179.8 us with
-* a time step too small at vdd, at the start of a bridge edge (extracted core,
-* 1 ns bridge edges). The benches now run without the capacitor (failures,
-* section 3). make supply-stop runs this deck through tools/supply_stop.toml.
+* With trap, 1 nF of bypass at vdd and the whole-circuit include as it stands,
+* mismatch samples 1, 2 and 4 at tt stop with a time step too small at the
+* start of a bridge edge, at 220.2, 282.3 and 168.3 us, and sample 3 runs
+* through (Design failures, section 3). make supply-stop runs this deck
+* through tools/supply_stop.toml.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include blocks/purecouple.spice
 .include blocks/pc_core.spice
