@@ -1,0 +1,28 @@
+// -----------------------------------------------------------------------------
+// pc_pulse_truncated.sv    pc_pulse cut off inside its counter
+// -----------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module pc_pulse (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic test,
+    output logic pulse
+);
+
+    logic [1:0] test_sync;
+    logic [7:0] count;
+    logic       wrap;
+
+    // ---- test synchroniser --------------------------------------------------
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) test_sync <= 2'b00;
+        else        test_sync <= {test_sync[0], test};
+
+    // ---- period counter -----------------------------------------------------
+    // The counter runs free and test only selects which bits end a period, so
+    // a mode change shortens or stretches one period and never adds a pulse.
+    assign wrap = test_sync[1] ? &count[3:0] : &count;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) count <=
