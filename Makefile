@@ -22,7 +22,7 @@ else
   $(error MODE must be normal or test, not '$(MODE)')
 endif
 
-.PHONY: typ corners mc tester test logic gmid signoff gds extracted core plot crossings supply-stop model clean
+.PHONY: typ corners mc tester test logic flow gmid signoff gds extracted core plot crossings supply-stop model clean
 
 # ---- whole circuit -------------------------------------------------------------
 typ: logic extracted
@@ -83,6 +83,10 @@ logic: $(VVP)
 $(VVP): $(SOURCES)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s pc_pulse_cosim $(SOURCES)
+
+# ---- stock OpenROAD flow of the logic ------------------------------------------
+flow:
+	bash flow/run.sh
 
 # ---- tests and tables ----------------------------------------------------------
 test:
