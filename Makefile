@@ -22,7 +22,7 @@ else
   $(error MODE must be normal or test, not '$(MODE)')
 endif
 
-.PHONY: typ corners mc tester test logic flow gmid signoff gds extracted core plot crossings supply-stop model clean
+.PHONY: typ corners mc tester test logic flow gmid signoff gds extracted core plot crossings supply-stop model datasheet clean
 
 # ---- whole circuit -------------------------------------------------------------
 typ: logic extracted
@@ -72,6 +72,13 @@ plot: gds
 # Samples 1, 2 and 4 stop with a time step too small; sample 3 reaches 300 us.
 supply-stop: logic extracted
 	signoff sim tools/supply_stop.toml supply_stop --corner tt --samples 4
+
+# ---- datasheet curves, outside CI -----------------------------------------------
+datasheet: logic extracted
+	signoff sim $(CONFIG) ac --out build/signoff/datasheet_ac
+	signoff sim $(CONFIG) tester --corner tt --samples 0 --out build/signoff/datasheet_tester
+	signoff sim tools/datasheet.toml burst --out build/signoff/datasheet_burst
+	$(PYTHON) tools/datasheet.py --ac build/signoff/datasheet_ac --tester build/signoff/datasheet_tester
 
 # ---- crossings of the ranges, outside CI ---------------------------------------
 crossings: logic extracted

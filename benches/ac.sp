@@ -35,5 +35,9 @@ meas ac fhp_hz when vd=g3 rise=1
 * ---- passband peak over the 20 kHz gain ----------------------------------------
 let peak_db = gain_peak - gain_db
 print peak_db
+
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.dat vd
 .endc
 .end

@@ -1,0 +1,56 @@
+* burst: recovery of the output after an input burst that clips it
+* ------------------------------------------------------------------------------
+* burst.sp                 output recovery after a clipping burst
+* ------------------------------------------------------------------------------
+.include blocks/pc_core.spice
+.include benches/small_signal.inc
+
+.param burst    = 20m
+.param t_start  = 200u
+.param t_length = 1m
+.param t_end    = 5m
+.param band     = 10m
+.param cload    = 2p
+
+* ---- input: 20 kHz burst of 20 periods ------------------------------------------
+* The second source starts in antiphase one whole number of periods later, so
+* the two cancel from the end of the burst on.
+VCM    cm    0       1.6
+VBP    sp1   cm      sin(0 {burst/2}  20k {t_start})
+VEP    sp    sp1     sin(0 {-burst/2} 20k {t_start+t_length})
+VBN    sn1   cm      sin(0 {-burst/2} 20k {t_start})
+VEN    sn    sn1     sin(0 {burst/2}  20k {t_start+t_length})
+RSP    sp    inp     1k
+RSN    sn    inn     1k
+
+XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
++      itail1 itail2 vdd vss  pc_core
+
+.csparam t_start={t_start} t_stop={t_start+t_length} t_end={t_end} band={band}
+.csparam t_base={t_start-50u}
+
+.control
+set num_threads=1
+
+* Gear and 1 pS from each node to ground, as in the loop bench; with trap the
+* clipped run stopped with a time step too small during the burst.
+option method=gear rshunt=1e12
+optran 0 0 0 10u 100m 0
+tran 0.5u $&t_end 0 0.5u
+
+* ---- baseline and recovery ------------------------------------------------------
+let vout = v(outp) - v(outn)
+meas tran baseline avg vout from=$&t_base to=$&t_start
+meas tran swing_max max vout from=$&t_start to=$&t_stop
+meas tran swing_min min vout from=$&t_start to=$&t_stop
+let error = abs(vout - baseline)
+meas tran settled when error=$&band cross=last from=$&t_stop to=$&t_end
+let recovery_us = (settled - $&t_stop) * 1e6
+let clipped_v = swing_max - swing_min
+print recovery_us clipped_v
+
+set wr_singlescale
+set wr_vecnames
+wrdata burst.dat vout
+.endc
+.end
