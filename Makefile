@@ -91,10 +91,11 @@ test:
 gmid:
 	$(PYTHON) tools/gmid.py build
 
-# ---- parts not built yet -------------------------------------------------------
-model:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# ---- model ---------------------------------------------------------------------
+model: logic extracted
+	for corner in tt slow fast; do \
+	    $(SIM) model --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build
