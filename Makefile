@@ -22,7 +22,8 @@ else
   $(error MODE must be normal or test, not '$(MODE)')
 endif
 
-.PHONY: typ corners mc tester test logic gmid signoff gds extracted core plot crossings supply-stop model clean
+.PHONY: typ corners mc tester test logic gmid signoff gds extracted core plot crossings supply-stop model \
+        model-gain model-spread model-settling clean
 
 # ---- whole circuit -------------------------------------------------------------
 typ: logic extracted
@@ -93,9 +94,21 @@ gmid:
 
 # ---- model ---------------------------------------------------------------------
 model: logic extracted
-	for corner in tt slow fast; do \
-	    $(SIM) model --corner $$corner || exit 1; \
-	done
+	$(SIM) -j 2 model
+
+# ---- model records, outside CI -------------------------------------------------
+# Each reruns the model bench and prints its table from the runs' parameters.json.
+model-gain: logic extracted
+	signoff sim -j 2 $(CONFIG) model --out build/model-corners
+	$(PYTHON) model/records.py gain build/model-corners
+
+model-settling: logic extracted
+	signoff sim -j 2 $(CONFIG) model --corner tt --out build/model-settling
+	$(PYTHON) model/records.py settling build/model-settling --corner tt
+
+model-spread: logic extracted
+	signoff sim -j 2 model/records.toml model --corner tt --samples 10 --out build/model-mc
+	$(PYTHON) model/records.py spread build/model-mc
 
 clean:
 	rm -rf build

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import bench                      # noqa: E402
 import blocks                     # noqa: E402
 import purecouple_model as model  # noqa: E402
+import records                    # noqa: E402
 
 KT = model.BOLTZMANN * 300.0
 
@@ -310,3 +311,37 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert bench.main([]) != 0
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def write_run(folder, name, corner, seed, p):
+    run = folder / name
+    run.mkdir(parents=True)
+    record = {"corner": corner, "seed": seed, "parameters": p.to_dict(), "figures": {}}
+    (run / "parameters.json").write_text(json.dumps(record))
+
+
+@pytest.mark.parametrize("order", [(1000.0, 4000.0), (4000.0, 1000.0)])
+def test_spread_of_two_samples(tmp_path, order):
+    for number, unity in enumerate(order, 1):
+        p = ideal(r_out=1e9, normal=replace(ideal().normal, unity=unity))
+        write_run(tmp_path, f"tt_sample{number}", "tt", str(number), p)
+    text = records.spread_record(records.load(tmp_path))
+    low, high = (model.highpass_corner_hz(ideal(r_out=1e9, normal=replace(ideal().normal, unity=u)))
+                 for u in (1000.0, 4000.0))
+    assert f"{low:.0f} to {high:.0f}" in text
+
+
+def test_records_without_runs_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        records.load(tmp_path)
+
+
+def test_gain_record_needs_every_corner(tmp_path):
+    write_run(tmp_path, "tt", "tt", "", ideal(r_out=1e9))
+    with pytest.raises(SystemExit):
+        records.gain_record(records.load(tmp_path))
+    assert "+20" in records.settling_record(records.load(tmp_path), "tt")

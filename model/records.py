@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# records.py               model tables from the model bench's runs
+# ------------------------------------------------------------------------------
+import argparse
+import json
+import statistics
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import purecouple_model as model  # noqa: E402
+
+FREQUENCIES = [10, 100, 400, 1e3, 1.6e3, 2.5e3, 10e3, 20e3, 100e3, 150e3, 300e3]
+OFFSETS     = [-25e-3, -20e-3, -10e-3, -5e-3, 5e-3, 10e-3, 20e-3, 25e-3]
+TEST_WAIT   = 500e-6
+LIMIT       = 25e-3
+CORNERS     = ("tt", "slow", "fast")
+
+
+def fail(message):
+    raise SystemExit(f"records: {message}")
+
+
+def load(folder):
+    """{run folder name: (corner, seed, Parameters)} of every model run below folder."""
+    runs = {}
+    for path in sorted(Path(folder).glob("**/parameters.json")):
+        try:
+            record = json.loads(path.read_text())
+            p = model.Parameters.from_dict(record["parameters"])
+        except (ValueError, KeyError, TypeError) as error:
+            fail(f"{path}: {error}")
+        runs[path.parent.name] = (record["corner"], record["seed"], p)
+    if not runs:
+        fail(f"no parameters.json below {folder}")
+    return runs
+
+
+def table(header, rows):
+    widths = [max(len(str(x)) for x in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * w for w in widths)
+    line = lambda cells: "  ".join(str(c).ljust(w) for c, w in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(header), rule, *map(line, rows), rule])
+
+
+def by_corner(runs, corners=CORNERS):
+    chosen = {}
+    for corner, seed, p in runs.values():
+        if not seed:
+            chosen.setdefault(corner, p)
+    missing = [c for c in corners if c not in chosen]
+    if missing:
+        fail(f"no run at {', '.join(missing)}")
+    return chosen
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def gain_record(runs):
+    chosen = by_corner(runs)
+    rows = [[f"{f:g}"] + [f"{float(model.gain_db(f, chosen[c])):.2f}" for c in CORNERS]
+            for f in FREQUENCIES]
+    rows.append(["f_hp, Hz"] + [f"{model.highpass_corner_hz(chosen[c]):.0f}" for c in CORNERS])
+    rows.append(["pole, kHz"] + [f"{model.output_pole_hz(chosen[c]) / 1e3:.1f}" for c in CORNERS])
+    return table(["Frequency, Hz", *(f"{c}, dB" for c in CORNERS)], rows)
+
+
+def spread_record(runs):
+    samples = sorted(((int(seed) if seed.isdigit() else seed), model.highpass_corner_hz(p))
+                     for _, seed, p in runs.values() if seed)
+    if len(samples) < 2:
+        fail(f"{len(samples)} mismatch samples; the spread needs at least two")
+    values = [f for _, f in samples]
+    rows = [[seed, f"{f:.0f}"] for seed, f in samples]
+    rows.append(["mean", f"{statistics.mean(values):.0f}"])
+    rows.append(["sigma", f"{statistics.stdev(values):.0f}"])
+    rows.append(["min to max", f"{min(values):.0f} to {max(values):.0f}"])
+    return table(["Seed", "f_hp, Hz"], rows)
+
+
+def settling_record(runs, corner):
+    chosen = by_corner(runs, [corner])[corner]
+    rows = []
+    for vos in OFFSETS:
+        offset = model.output_offset(vos, TEST_WAIT, chosen)
+        rows.append([f"{1e3 * vos:+.0f}", f"{1e6 * model.settling_time(vos, LIMIT, chosen):.0f}",
+                     f"{1e3 * offset:+.4f}"])
+    return table(["Input offset, mV", "Time to 25 mV, us", "Offset at 500 us, mV"], rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model records from parameters.json files")
+    parser.add_argument("record", choices=["gain", "spread", "settling"])
+    parser.add_argument("folder")
+    parser.add_argument("--corner", default="tt", choices=CORNERS)
+    args = parser.parse_args(argv)
+    runs = load(args.folder)
+    if args.record == "gain":
+        print(gain_record(runs))
+    elif args.record == "spread":
+        print(spread_record(runs))
+    else:
+        print(settling_record(runs, args.corner))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
