@@ -1,0 +1,221 @@
+.. ------------------------------------------------------------------------------
+.. model.rst               gain, high-pass, settling and noise model
+.. ------------------------------------------------------------------------------
+
+purecouple model
+================
+
+1 Model
+-------
+
+The model describes each output node of the gain stage as a current into a
+load. The input pair drives ``gm1 vid / 2`` into each node, and each node sees
+one shunt half R/2 in parallel with Rout, the output resistance of its load,
+cascode and injector. The differential gain is therefore gm1 (R/2 || Rout),
+and the output pole lies at 1 / (2 pi (R/2 || Rout) Cout). Rout is about 30
+times R/2, so the pole is within 4% of the plan's 1 / (2 pi (R/2) Cout).
+
+Each servo is an integrator gm_s / (s Cc) with one inner zero and one inner
+pole. The injector turns the servo output into current with its
+transconductance k = dI/dVg, so the loop gain is k Z(s) gm_s / (s Cc) and the
+normal-mode high-pass corner is f_hp = gm_s k (R/2 || Rout) / (2 pi Cc). The
+closed-loop gain is the open-loop gain divided by one plus the loop gain.
+
+In test mode a 20 mV input offset puts far more than the servo's linear range
+on each output. The servo then slews its output at its whole output current,
+which is v_lin gm_s / Cc with v_lin = 2 ID / gm of its input devices. Once the
+error on an output falls to v_lin, it decays with the time constant
+1 / (2 pi f_hp) of the test-mode loop. The output offset that remains is the
+difference of the two servos' own offsets, plus the gain times any input
+offset beyond the injector range. The injector range is the smaller of the
+currents that the weaker injector can add or shed between the servo's output
+rails.
+
+Noise is referred to the input through gm1 squared. The sources are the
+thermal and flicker noise of both input devices and both PMOS loads, the
+two degenerated injectors, both shunt halves and the sensor resistance in
+each input. Every source enters at the output nodes as the signal current
+does, so the loop and the output pole shape it as they shape the signal.
+
+The model lives in ``model/purecouple_model.py``. ``model/bench.py`` is the
+command of the model bench in ``signoff/purecouple.toml``. At each corner it
+runs three block decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``,
+with pc_core as its extracted netlist and pc_divider and pc_bias as
+schematics, fits the parameters and prints the figures.
+
+2 Parameters and their block runs
+---------------------------------
+
+Each parameter comes from one of the block runs below, made by the same bench
+at the same corner. The core deck breaks each loop with a 0 V source between
+the servo output and the injector gate, as the loop bench does, and separates
+the responses to the input, to the breaks and to a current into outp by
+superposition.
+
+=====================  ==============================================================
+Parameter              Block run
+=====================  ==============================================================
+servo tails            divider transient (model/divider_tail.sp): test-mode mean over
+                       40 periods, normal-mode mean over 6 periods
+gm1                    core operating point, gm of the input devices
+R/2                    core ac, current into outp: common-mode voltage over the shunt
+                       current read at the vcm port, 20 Hz to 2 kHz
+R/2 || Rout, Cout      core ac, current into outp with the break response removed
+k                      core ac, drive at the breaks, over R/2 || Rout
+gm_s / Cc, zero, pole  core ac, input drive: servo output over servo input, fitted
+                       from 2 Hz to 50 kHz, in normal and in test mode
+Cc                     core ac of a copy of the servo's cap_cmim devices
+v_lin                  core operating point, 2 ID / gm of the servo input devices
+servo offsets          core operating point, each output less vcm
+injector range         injector deck (model/injector.sp): outputs held, both gates
+                       swept, servo outputs driven to either rail
+noise currents         core operating point, the PSP devices' own sid and sfl
+=====================  ==============================================================
+
+The parameters below come from the run of ``make model-gain`` with the
+model of commit dec189d, on the extracted core.
+
+=========================  =======  =======  =======
+Parameter                  tt       slow     fast
+=========================  =======  =======  =======
+gm1, mS                    0.902    0.935    0.838
+R/2, kOhm                  297.6    325.9    270.0
+Rout, MOhm                 8.83     7.20     8.99
+Cout, pF                   2.30     2.30     2.30
+k, uS                      46.71    43.56    49.86
+Cc, pF                     20.05    22.05    18.05
+gm_s, nS                   15.56    16.68    13.88
+test-mode gm_s / Cc, 1/ms  12.24    11.76    12.28
+v_lin in test mode, mV     65.8     61.0     74.0
+servo slew in test, V/ms   0.806    0.718    0.908
+injector can add, uA       56.8     44.4     71.7
+injector can shed, uA      19.0     18.4     19.6
+=========================  =======  =======  =======
+
+3 Figures at the corners
+------------------------
+
+The table gives the figures of the model bench at each corner from
+``signoff sim signoff/purecouple.toml model`` at that corner, and the CPU time
+of that run, signoff's own preparation included. The rows hp_corner (0.4 to 2.5 kHz) and model_gain (at
+most 0.5 dB) judge the first two lines. The transistor gain is the 20 kHz
+gain of the extracted core with its loops closed, in the same bench.
+
+==================================  =======  =======  =======
+Figure                              tt       slow     fast
+==================================  =======  =======  =======
+fhp_hz, Hz                          1661     1636     1600
+gain_error_db, dB                   0.101    0.095    0.119
+gain_db, model, dB                  48.34    49.23    47.00
+transistor_gain_db, dB              48.24    49.14    46.88
+output_pole_hz, kHz                 240.3    221.6    264.1
+fhp_test_hz, kHz                    26.2     25.4     25.5
+test_settle_us, 20 mV to 25 mV, us  244      303      190
+offset_range_mv, mV                 42.0     39.3     46.7
+noise_uv, 1 to 100 kHz, uV          5.27     5.12     5.56
+CPU time of the run, s              44       45       42
+==================================  =======  =======  =======
+
+The model gain reads 0.10 to 0.12 dB above the transistors at every corner.
+The model's gm1 is the input devices' own gm, while the transistors lose a
+little of that current in the NMOS cascodes and their output conductance,
+so the model stands 1% high.
+
+The noise figure is an estimate that includes 1 kOhm in each input, as the
+benches have. It leaves out the servos, whose noise reaches the outputs only
+below f_hp, and the flicker noise of the injectors. It has not been compared
+with the noise bench.
+
+4 Gain against frequency
+------------------------
+
+The table gives the model's differential gain with 2 pF on each output, from
+``make model-gain``.
+
+=============  ======  ========  ========
+Frequency, Hz  tt, dB  slow, dB  fast, dB
+=============  ======  ========  ========
+10             3.88    5.02      2.76
+100            23.87   25.00     22.74
+400            35.68   36.81     34.55
+1000           42.57   43.62     41.40
+1600           45.17   46.16     43.97
+2500           46.78   47.70     45.55
+10000          48.27   49.13     46.98
+20000          48.34   49.23     47.00
+100000         47.66   48.55     46.30
+150000         46.90   47.71     45.65
+300000         44.23   44.80     43.25
+=============  ======  ========  ========
+
+5 High-pass corner over mismatch
+--------------------------------
+
+The table gives f_hp at tt over a fixed-seed mismatch run of ten samples of
+every block (``make model-spread``, the configuration model/records.toml).
+Every sample lies within 0.4 to 2.5 kHz.
+
+==========  ============
+Seed        f_hp, Hz
+==========  ============
+1           1772
+2           1801
+3           1661
+4           1643
+5           1649
+6           1672
+7           1595
+8           1579
+9           1631
+10          1699
+mean        1670
+sigma       71
+min to max  1579 to 1801
+==========  ============
+
+The same run gives a test-mode output offset of 0.48 to 7.66 mV at 500 us
+after a 20 mV step. It is the difference of the two servos' own offsets,
+which spans -4.10 to 7.66 mV over the ten samples.
+
+6 Test-mode settling against input offset
+-----------------------------------------
+
+The table gives the time for the differential output error to fall to
+25 mV after an input offset step in test mode, and the output offset 500 us
+after it, at tt without mismatch (``make model-settling``). The model is
+symmetric in the sign of the offset, since both injectors can add more current
+than they can shed and the range of 42 mV is set by the current shed. Every
+offset up to 25 mV settles within 500 us, with the least margin at 25 mV.
+
+================  =================  ====================
+Input offset, mV  Time to 25 mV, us  Offset at 500 us, mV
+================  =================  ====================
+-25               304                0.0000
+-20               244                0.0000
+-10               124                0.0000
+-5                64                 0.0000
++5                64                 0.0000
++10               124                0.0000
++20               244                0.0000
++25               304                0.0000
+================  =================  ====================
+
+7 Planted fault
+---------------
+
+The fault divider_mirror_doubled gives the divider's two output devices
+w=20u with two fingers, which doubles each servo tail. On a patched copy of
+the work tree the model bench read f_hp of 3319 Hz at tt, 3255 Hz at slow
+and 3215 Hz at fast, so hp_corner fails at every corner (``signoff sim -j 2``
+of the model bench on the copy, 66 s for the three corners).
+
+8 Limits of the model
+---------------------
+
+The fitted inner zero and pole hold the servo response within a few percent
+up to 50 kHz. Above that the normal-mode servo response falls faster than one
+pole, but the loop gain there is under 0.05, so the closed-loop gain moves by
+less than 0.05 dB. The settling model takes the input pair as linear and does
+not clip the outputs at their swing, which changes when the slew ends but not
+how fast the servo slews. The offset range takes the weaker injector on both
+sides, so for one sign of offset under mismatch it is slightly pessimistic.
