@@ -22,6 +22,10 @@ set num_threads=1
 * Newton and stepping fail on the nanoamp servo nodes, and the default
 * 10 us transient operating point stops long before the servos settle, which
 * left the slow corner railed. A 100 ms pseudo-transient lets them settle.
+* With trap the pseudo-transient ends in a ringing state: at tt the pair's
+* two currents summed 0.25 uA short of the tail. Gear ends at rest, as in the
+* loop and psrr benches (Design failures, section 9).
+option method=gear rshunt=1e12
 optran 0 0 0 10u 100m 0
 
 ac dec 40 10 10meg

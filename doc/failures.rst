@@ -354,5 +354,11 @@ The loop bench now uses the last of these, and rows stability_crossing and
 stability_reset_crossing hold the two crossings. In a ``signoff run`` of the
 work tree the psrr bench lost one mismatch sample at tt the same way, in
 its third operating point; it now uses gear and 1 pS as well. 1 pS is
-under 0.1% of the conductance at the servo's 2 nA mirror nodes. The ac and
-noise benches have not shown it and are unchanged.
+under 0.1% of the conductance at the servo's 2 nA mirror nodes. The noise
+bench has not shown it and is unchanged.
+
+The ac bench never stopped, but its pseudo-transient with trap ended in a
+ringing state rather than at rest: at tt the input pair's two currents
+summed 0.25 uA short of the 92.86 uA tail, and with gear the 20 kHz gain read
+48.229 dB against 48.214 dB (scratch runs of the model's decks at tt). The
+ac bench now uses gear and 1 pS as well.
