@@ -40,67 +40,113 @@ The top level `purecouple` (blocks/purecouple.spice) has the ports below.
 Reset is the start-up mode. While rst_n is low the pulse stays high, both servo
 tails carry 1 uA and the outputs settle at vcm. Reset must be held for 150 us
 after the supplies and the reference are valid; the start-up bench settles in
-52 us at worst, with the injector gates starting from either rail (CI run of
-commit 19fb3ff).
+66.3 us at worst (slow), with the injector gates starting from either rail
+(CI run of commit 399c71d).
 
 ## 2 Results
 
-The figures below are from the CI run of commit 19fb3ff on a clean clone
-(`signoff run signoff/purecouple.toml`, 2026-12-25, SIGNOFF OPEN). Every figure
-is from the schematic, with estimated wire loads; nothing is drawn yet, so the
-gain and bandwidth rows, which the specification sets for the extracted core,
-stand on the schematic until the core is drawn. "Worst" is the worst value over
-the three corners (tt 3.3 V 27 C, slow ss 3.0 V 0 C, fast ff 3.6 V 70 C) and,
-where a row has them, ten mismatch samples (at tt, and at every corner for
-psrr).
+The figures below are from the CI run of commit 399c71d on a clean clone
+(`.ci/run`, 2026-12-25): SIGNOFF PASS for pc_core and SIGNOFF OPEN for
+purecouple. pc_core, the gain stage with both servos, is drawn, and every
+bench simulates its extracted netlist; pc_bias, pc_divider, pc_lshift and the
+kit buffer are simulated from their schematics. "Worst" is the worst value
+over the three corners (tt 3.3 V 27 C, slow ss 3.0 V 0 C with wcs passives,
+fast ff 3.6 V 70 C with bcs passives) and, where a row has them, the mismatch
+samples (ten at tt for the tester, ten at each corner for psrr).
 
 | Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| gain | Differential gain at 20 kHz, 2 pF a side | at least 44 dB | 47.13 dB | fast | met |
-| bandwidth | Upper -3 dB frequency, 2 pF a side | at least 150 kHz | 189.5 kHz | slow | met |
-| stability | Servo phase margin, normal and test mode | at least 45 deg | 76.8 deg | fast | met |
-| function_typ | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | 48.28 dB | tt | met |
-| function | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | 46.87 dB | fast | met |
+| gain | Differential gain at 20 kHz, 2 pF a side (extracted core) | at least 44 dB | 46.90 dB | fast | met |
+| bandwidth | Upper -3 dB frequency, 2 pF a side (extracted core) | at least 150 kHz | 224.9 kHz | slow | met |
+| stability | Servo phase margin, normal and test mode | at least 45 deg | 88.1 deg | fast | met |
+| function_typ | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | 48.03 dB | tt | met |
+| function | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | 46.68 dB | fast | met |
 | test_offset | Output offset 500 us after 20 mV, test mode | at most 25 mV | 0.003 mV | fast | met |
-| test_offset_mc | The same, 10 mismatch samples | at most 25 mV | 7.77 mV | tt, sample 10 | met |
+| test_offset_mc | The same, 10 mismatch samples | at most 25 mV | 2.01 mV over 3 samples | tt, sample 10 | open: 7 runs stop |
 | supply_current | Analog supply current, normal mode | at most 200 uA | 115.8 uA | tt | met |
-| psrr | Input-referred PSRR at 10 kHz | at least 46 dB | 96.9 dB | fast, sample 10 | met |
-| noise | Input-referred noise, 1 to 100 kHz (estimate) | at most 15 uV | 5.78 uV | fast | met (stretch) |
-| spur | Input-referred spur at the pulse rate | at most 100 uV | 0.012 uV | fast | met (stretch) |
+| psrr | Input-referred PSRR at 10 kHz, offsets 0 and 25 mV either sign | at least 46 dB | 64.4 dB | fast, sample 2 | met |
+| noise | Input-referred noise, 1 to 100 kHz (estimate) | at most 15 uV | 6.02 uV | fast | met (stretch) |
+| spur | Input-referred spur at the pulse rate | at most 100 uV | 0.027 uV | fast | met (stretch) |
 | hp_corner | Normal-mode high-pass corner (model) | 0.4 to 2.5 kHz |  |  | pending, model not built |
 | model_gain | Model gain against the transistors | at most 0.5 dB |  |  | pending, model not built |
 | logic rows | Logic testbench, reset, slack and routing |  |  |  | pending, not built |
 
-The project adds rows for the block budgets and the review cases. They gate CI
-like the specification's rows, and the two that are missed are listed in
-signoff/pending with their causes in doc/failures.rst.
+The project adds rows for the block budgets, the review cases and the
+crossings of the ranges. They gate CI like the specification's rows, and
+those that are missed are listed in signoff/pending with their causes in
+Design failures.
 
 | Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| stability_reset | Servo phase margin with the 1 uA reset tail | at least 30 deg | 39.2 deg | fast | met |
-| precheck | Outputs from vcm before the offset step | at most 5 mV | 2.15 mV | fast | met |
-| precheck_mc | The same, 10 mismatch samples | at most 15 mV | 5.71 mV | tt, sample 3 | met |
-| divider_test | Test-mode tail against 62.5 nA | within 15% | +3.1% | fast | met |
-| divider_normal | Normal-mode tail against 3.9 nA | within 15% | +3.5% | fast | met |
-| divider_mc | Test-mode tail, 10 mismatch samples | within 15% | +5.3% | tt, sample 2 | met |
-| divider_ripple | Peak ripple of a normal-mode tail | at most 5% | 3.3% | fast | met |
-| divider_settle_test | Tail settling after reset, test mode | at most 20 us | 17.6 us | slow | met |
-| divider_settle_normal | Tail settling after reset, normal mode | at most 20 us | 41.0 us | slow | missed, pending |
+| stability_reset | Servo phase margin with the 1 uA reset tail | at least 30 deg | 46.6 deg | slow | met |
+| passband_peak | Passband peak over the 20 kHz gain | at most 0.1 dB | 0.012 dB | slow | met |
+| swing | Gain change at 0.3 V peak, 30 mV offset | at most 1% | 0.73% | fast | met |
+| precheck | Outputs from vcm before the offset step | at most 5 mV | 2.68 mV | fast | met |
+| precheck_mc | The same, 10 mismatch samples | at most 15 mV | 3.92 mV over 3 samples | tt, sample 4 | open: 7 runs stop |
+| supply_rejection | Input-referred rejection of 10 mV at 10 kHz on vdd, whole circuit | at least 46 dB | 65.9 dB | fast | met |
+| supply_rejection_mc | The same, 10 mismatch samples | at least 46 dB | 68.6 dB over 3 samples | tt, sample 4 | open: 7 runs stop |
+| supply_gain, supply_offset | Gain and test-mode offset with vdd through 1 ohm and 1 nF | 44 dB, 25 mV | 46.68 dB, 0.003 mV | fast | met |
+| supply_gain_mc, _offset_mc | The same, 4 mismatch samples | 44 dB, 25 mV | 47.70 dB, 3.73 mV over 1 sample | tt, sample 3 | open: 3 runs stop |
+| divider_test, divider_normal | Test and normal-mode tail against D x 1 uA | within 15% | +2.1% | fast | met |
+| divider_mc | Test-mode tail, 10 mismatch samples | within 15% | +4.5% | tt, sample 2 | met |
+| divider_ripple | Peak ripple of a normal-mode tail | at most 5% | 3.9% | fast | met |
+| divider_settle_test | Tail settling after reset, test mode | at most 20 us | 17.8 us | slow | met |
+| divider_settle_normal | Tail settling after reset, normal mode | at most 20 us | 19.9 us | slow | met |
+| divider_*_crossing | The divider rows at slow and fast with 0 C and 70 C | as above | 6.85%, 20.6 us, 26.6 us | fast 0 C, slow 70 C | missed, pending |
+| stability_crossing, stability_reset_crossing | Phase margins at tt and slow with 3.6 V | 45, 30 deg | 89.1, 45.7 deg | tt, slow | met |
 | pulse_width | Pulse width change through pc_lshift | at most 0.5 ns | 0.024 ns | slow | met |
 | pulse_skew_rise, _fall | Gap between phi and phib | at most 0.3 ns | 0.064 ns | fast | met |
 | pulse_reset | Pulse high through reset | high | high | every corner | met |
 | junction_area | Drain capacitance with computed junction areas | at least 3.5 fF | 4.05 fF | fast | met |
-| swing | Gain loss at 0.3 V peak, 30 mV offset | at most 1% | 3.03% | tt | missed, pending |
-| startup | Settling in reset from either rail | at most 150 us | 52.2 us | slow | met |
+| startup | Settling in reset from either rail | at most 150 us | 66.3 us | slow | met |
+| layout_lu_b, layout_*_space | LU.b and wide-metal spacing violations (pc_core) | 0 | 0 | layout | met |
 
-## 3 Running it
+The whole-circuit runs of the mismatch samples stop at pulse edges in 7 of
+10 tester samples and 3 of 4 supply samples, with a time step of 1.25e-20 s;
+the cause is not found (Design failures, section 3). The rows that those runs
+feed stand open with the figures of the samples that ran.
 
-The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP
-SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with the packages of
-requirements.txt, and the sign-off command `signoff`, which the project needs
-and does not contain. `signoff run signoff/purecouple.toml` judges every row of
-the specification; only a last line of SIGNOFF PASS is signed off. The rows not
-met yet and the parts not built yet are listed in signoff/pending.
+The tester's 20 kHz gain is read in the whole circuit, with the 20 mV offset
+corrected and the pulse running, and the ac bench's from the small-signal
+response of the core. The table below compares them at each corner, with the
+supply rejection of the tester's 10 kHz fit against the psrr bench.
+
+| Corner | Tester gain at 20 kHz | ac gain at 20 kHz | Difference | Tester supply rejection | psrr, worst of 10 samples |
+|---|---|---|---|---|---|
+| tt | 48.03 dB | 48.21 dB | -0.18 dB | 69.4 dB | 67.5 dB |
+| slow | 48.94 dB | 49.08 dB | -0.14 dB | 70.7 dB | 68.5 dB |
+| fast | 46.68 dB | 46.90 dB | -0.22 dB | 65.9 dB | 64.4 dB |
+
+## 3 Layout
+
+pc_core is drawn by layout/pc_core.py from the kit's own PCells (sg13_hv
+MOS, rppd, cap_cmim and the substrate and well ties), made one at a time
+through the klayout module and placed and wired with gdstk. The input pair
+is a cross-quad with dummies at the centre, and the cascodes, loads and
+injectors are mirrored about the axis. Each half of the shunt is twelve
+straight rppd segments, interleaved with the other half, with the vcm tap at
+their common centre. The two servos are mirror images on either side, each
+with its input pair in common centroid and its Cc, four MIMs under the kit's
+largest, beside it.
+
+![pc_core layout](doc/pc_core_layout.png)
+
+The core measures 562.6 by 119.2 um, 67,073 um2, against the goal of
+0.1 mm2. DRC and LVS pass, and the project's own measurement of LU.b and the
+wide-metal spacing rules (layout/rules.py) finds no violation (CI run of
+commit 399c71d). `make gds` draws it, `make core` signs it off and
+`make plot` remakes the picture. The planted layout fault drops the
+substrate ties below each servo's input pair and is caught by the LU.b row.
+
+## 4 Running it
+
+The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic
+and KLayout, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with the
+packages of requirements.txt, and the sign-off command `signoff`, which the
+project needs and does not contain. `signoff run signoff/purecouple.toml` and
+`signoff run signoff/pc_core.toml` judge every row; only a last line of
+SIGNOFF PASS is signed off. The rows not met yet and the parts not built yet
+are listed in signoff/pending.
 
 Set up and run the whole circuit at the typical corner (MODE=test for test
 mode):
@@ -112,23 +158,30 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-Other targets are `make tester` (the tester sequence at typical), `make corners`,
-`make mc`, `make signoff` and `make gmid` (the gm/ID tables in doc/gmid/).
-`make core`, `make model` and `make layout` stop with a message until those
-parts are built. `.ci/run` installs what it needs, builds the logic, runs the
-tests and `signoff run` on each configuration in signoff/, and prints
-signoff/pending.
+Other targets are `make tester` (the tester sequence at typical), `make
+corners`, `make mc`, `make signoff`, `make gds`, `make extracted` (Magic's
+extraction with its parallel fingers merged), `make core`, `make plot`,
+`make gmid` (the gm/ID tables in doc/gmid/), and, outside CI, `make
+crossings` (doc/crossings.rst) and `make supply-stop`. `make model` stops
+with a message until the model is built. `.ci/run` installs what it needs,
+builds the logic and the extracted core, runs the tests and `signoff run` on
+each configuration in signoff/ side by side, and prints signoff/pending.
 
-## 4 Run time
+## 5 Run time
 
 The typical tester run (power-up, 150 us of reset, 600 us of test mode and
-250 us of normal mode) took 280.8 s of transient analysis time as ngspice reports
-it, on one thread, against a budget of 10 minutes. The whole CI run on a clean clone
-with an empty HOME (`.ci/run`, commit 19fb3ff) took 17 min 3 s of wall time
-and 90 min of CPU time on 8 cores, against a target of 30 minutes. The planted
-fault's three loop runs took 434 s of it.
+250 us of normal mode) took 490.3 s of transient analysis on one thread, as
+ngspice reports it, against a budget of 10 minutes. The longest bench runs
+are the mismatch samples that stop, which spend up to 883.1 s (sample 2)
+cutting their last step before they give up. The whole CI run on a clean
+clone with an empty HOME (`.ci/run`, commit 399c71d) took 18 min 29 s of
+wall time on 8 cores, against a target of 30 minutes. Both figures are from
+that run, which shared the machine with other simulations on up to six of
+the cores for part of its time.
 
-## 5 Documents
+## 6 Documents
 
-doc/design_review.rst holds the review findings and the runs that cover them,
-and doc/failures.rst the design failures met so far with their causes and fixes.
+doc/design_review.rst holds the review findings and the runs that cover
+them, doc/failures.rst the design failures met so far with their causes and
+fixes, and doc/crossings.rst the block benches at the crossings of the
+ranges.
