@@ -85,9 +85,56 @@ The table gives the least, typical and greatest value over the three
 corners, and the mismatch figures where a row has them. pc_core is simulated
 from its extracted layout in every figure; pc_bias, pc_divider, pc_lshift and
 the kit buffer from their schematics. Every figure is from the CI run of
-commit @@CI@@ unless its note names another run.
+commit 5e7ec75 unless its note names another run.
 
-@@TABLE@@
+=========================================  =====  =====  =====  ====  =====================================
+Parameter                                  Min    Typ    Max    Unit  Run
+=========================================  =====  =====  =====  ====  =====================================
+Differential gain at 20 kHz                46.88  48.24  49.14  dB    ac, extracted
+Upper -3 dB frequency                      224.5  236.6  251.3  kHz   ac, extracted
+High-pass corner, transistors              1.58   1.65   1.65   kHz   ac, extracted
+High-pass corner, model                    1.6    1.66   1.66   kHz   model, extracted
+Model gain against the transistors         0.095  0.1    0.12   dB    model, extracted
+Passband peak over the 20 kHz gain         0.000  0.000  0.013  dB    ac, extracted
+Gain at 20 kHz, whole circuit              46.68  48.03  48.94  dB    tester
+Test-mode output offset                    1.81   2.12   2.89   uV    tester
+Analog supply current                             115.8         uA    tester, tt only
+PSRR at 10 kHz, worst of 10 samples        64.4   67.5   68.5   dB    psrr, offsets 0 and 25 mV either sign
+Supply rejection at 10 kHz, whole circuit  65.9   69.4   70.7   dB    tester
+Input noise, 1 to 100 kHz                  5.36   5.58   6.02   uV    noise, estimate
+Spur at the pulse rate, input-referred     0.016  0.017  0.027  uV    tester
+Gain change at 0.3 V peak                  0.083  0.083  0.73   %     swing
+Phase margin, normal and test mode         88.1   89.1   90     deg   loop
+Phase margin, reset mode                   46.6   48.1   50.9   deg   loop
+Settling in reset from either rail         46.1   54.8   66.3   us    startup
+Test-mode tail against 62.5 nA             -1.1   0.81   1.9    %     divider
+Normal-mode tail against 3.9 nA            0.35   1.2    2.1    %     divider
+Normal-mode tail ripple                    3.2    3.8    3.9    %     divider
+Tail settling after reset, normal mode     18.3   18.3   19.9   us    divider
+Pulse width change through pc_lshift       0.006  0.006  0.024  ns    pulse
+Gap of phi and phib                        0.046  0.058  0.064  ns    pulse
+=========================================  =====  =====  =====  ====  =====================================
+
+The mismatch figures below are from the same run, at tt, and at every
+corner for psrr, except the model's. The whole-circuit
+runs of 7 of the 10 tester samples stop at a pulse edge (section 8), so their
+figures hold the three samples that ran.
+
+==============================================  ===============  =======  ==========
+Parameter                                       Range            Unit     Samples
+==============================================  ===============  =======  ==========
+Test-mode output offset                         0.63 to 2.01     mV       3 of 10
+Supply rejection at 10 kHz, whole circuit       68.6 to 69.6     dB       3 of 10
+Test-mode tail against 62.5 nA                  -2.7 to +4.5     %        10
+PSRR at 10 kHz, every corner                    64.4 to 71.3     dB       30
+High-pass corner, model                         1.58 to 1.80     kHz      10
+==============================================  ===============  =======  ==========
+
+The model's mismatch run is ``make model-spread`` on commit dec189d. The
+logic rows are met in the same CI run: the self-checking testbench and the
+reset test report no failure and no unknown output, and the stock OpenROAD
+flow routes pc_pulse with no violation, 14.9 ns of setup slack and 0.11 ns of
+hold slack at the slow and fast corners with a 5% derate.
 
 5 Operating modes
 -----------------
@@ -96,7 +143,7 @@ Reset is the start-up mode. While rst_n is low, pc_pulse holds the pulse
 high, both servo tails carry the whole 1 uA copy, and the servo loops close
 within tens of microseconds. Reset must be held for at least 150 us after
 the supplies and the reference are valid; the start-up bench settles in
-@@STARTUP@@ us at worst (slow), with the injector gates starting from either
+66.3 us at worst (slow), with the injector gates starting from either
 rail.
 
 Test mode follows reset while test is high. The tails carry 62.5 nA, and
@@ -114,13 +161,16 @@ After an input burst that clips the output, the output returns to its
 baseline quickly because the clipped waveform stays symmetric. A burst of 20
 periods at 20 kHz and 20 mV peak differential clips the output at about
 plus and minus 2 V; 2.0 to 2.2 us after the burst ends, the output is within
-10 mV of its baseline at every corner (``make datasheet``, burst bench,
-commit @@BURSTCOMMIT@@). A burst of 100 mV peak stopped the simulation with a
-time step too small while the output was clipped, so harder overdrive is not
+10 mV of its baseline at every corner (the burst bench of ``make
+datasheet``, with the deck as committed). A burst of 100 mV peak stopped the
+simulation with a time step too small while the output was clipped, so harder overdrive is not
 characterised.
 
 6 Typical curves
 ----------------
+
+The curves are made by tools/datasheet.py (make datasheet) from the run
+folders of the CI run of commit 5e7ec75.
 
 Figure 1 gives the differential gain against frequency at the three corners
 (ac bench).
@@ -135,7 +185,7 @@ sigma of 71 Hz (make model-spread, recorded in the model document).
 .. image:: datasheet_corner.png
 
 Figure 3 gives the differential output in test mode after a 20 mV input
-offset step at 260 us (tester at tt, @@TESTERRUN@@).
+offset step at 260 us (tester at tt).
 
 .. image:: datasheet_settling.png
 

@@ -41,11 +41,11 @@ Reset is the start-up mode. While rst_n is low the pulse stays high, both servo
 tails carry 1 uA and the outputs settle at vcm. Reset must be held for 150 us
 after the supplies and the reference are valid; the start-up bench settles in
 66.3 us at worst (slow), with the injector gates starting from either rail
-(CI run of commit 399c71d).
+(CI run of commit 5e7ec75).
 
 ## 2 Results
 
-The figures below are from the CI run of commit 399c71d on a clean clone
+The figures below are from the CI run of commit 5e7ec75 on a clean clone
 (`.ci/run`, 2026-12-25): SIGNOFF PASS for pc_core and SIGNOFF OPEN for
 purecouple. pc_core, the gain stage with both servos, is drawn, and every
 bench simulates its extracted netlist; pc_bias, pc_divider, pc_lshift and the
@@ -56,8 +56,8 @@ samples (ten at tt for the tester, ten at each corner for psrr).
 
 | Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| gain | Differential gain at 20 kHz, 2 pF a side (extracted core) | at least 44 dB | 46.90 dB | fast | met |
-| bandwidth | Upper -3 dB frequency, 2 pF a side (extracted core) | at least 150 kHz | 224.9 kHz | slow | met |
+| gain | Differential gain at 20 kHz, 2 pF a side (extracted core) | at least 44 dB | 46.88 dB | fast | met |
+| bandwidth | Upper -3 dB frequency, 2 pF a side (extracted core) | at least 150 kHz | 224.5 kHz | slow | met |
 | stability | Servo phase margin, normal and test mode | at least 45 deg | 88.1 deg | fast | met |
 | function_typ | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | 48.03 dB | tt | met |
 | function | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | 46.68 dB | fast | met |
@@ -67,9 +67,11 @@ samples (ten at tt for the tester, ten at each corner for psrr).
 | psrr | Input-referred PSRR at 10 kHz, offsets 0 and 25 mV either sign | at least 46 dB | 64.4 dB | fast, sample 2 | met |
 | noise | Input-referred noise, 1 to 100 kHz (estimate) | at most 15 uV | 6.02 uV | fast | met (stretch) |
 | spur | Input-referred spur at the pulse rate | at most 100 uV | 0.027 uV | fast | met (stretch) |
-| hp_corner | Normal-mode high-pass corner (model) | 0.4 to 2.5 kHz |  |  | pending, model not built |
-| model_gain | Model gain against the transistors | at most 0.5 dB |  |  | pending, model not built |
-| logic rows | Logic testbench, reset, slack and routing |  |  |  | pending, not built |
+| hp_corner | Normal-mode high-pass corner (model) | 0.4 to 2.5 kHz | 1.60 kHz | fast | met |
+| model_gain | Model gain against the transistors | at most 0.5 dB | 0.12 dB | fast | met |
+| logic_bench, logic_reset | Failures of the self-checking testbench, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
+| logic_setup, logic_hold | Worst slack at slow and fast Liberty, 5% derate | at least 0 ns | 14.9 ns, 0.11 ns | flow | met |
+| logic_route | Violations after detailed routing | 0 | 0 | flow | met |
 
 The project adds rows for the block budgets, the review cases and the
 crossings of the ranges. They gate CI like the specification's rows, and
@@ -79,7 +81,7 @@ Design failures.
 | Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
 | stability_reset | Servo phase margin with the 1 uA reset tail | at least 30 deg | 46.6 deg | slow | met |
-| passband_peak | Passband peak over the 20 kHz gain | at most 0.1 dB | 0.012 dB | slow | met |
+| passband_peak | Passband peak over the 20 kHz gain | at most 0.1 dB | 0.013 dB | fast | met |
 | swing | Gain change at 0.3 V peak, 30 mV offset | at most 1% | 0.73% | fast | met |
 | precheck | Outputs from vcm before the offset step | at most 5 mV | 2.68 mV | fast | met |
 | precheck_mc | The same, 10 mismatch samples | at most 15 mV | 3.92 mV over 3 samples | tt, sample 4 | open: 7 runs stop |
@@ -113,9 +115,27 @@ supply rejection of the tester's 10 kHz fit against the psrr bench.
 
 | Corner | Tester gain at 20 kHz | ac gain at 20 kHz | Difference | Tester supply rejection | psrr, worst of 10 samples |
 |---|---|---|---|---|---|
-| tt | 48.03 dB | 48.21 dB | -0.18 dB | 69.4 dB | 67.5 dB |
-| slow | 48.94 dB | 49.08 dB | -0.14 dB | 70.7 dB | 68.5 dB |
-| fast | 46.68 dB | 46.90 dB | -0.22 dB | 65.9 dB | 64.4 dB |
+| tt | 48.03 dB | 48.24 dB | -0.21 dB | 69.4 dB | 67.5 dB |
+| slow | 48.94 dB | 49.14 dB | -0.20 dB | 70.7 dB | 68.5 dB |
+| fast | 46.68 dB | 46.88 dB | -0.20 dB | 65.9 dB | 64.4 dB |
+
+The tester reads 0.20 to 0.21 dB below the ac bench at every corner. Its
+supply rejection lies within 1.9 dB of the psrr bench's worst sample at each
+corner, so the clocked circuit shows no difference of more than 10 dB from the
+small-signal figure.
+
+The model (model/purecouple_model.py) takes its parameters from block runs
+that its own bench makes at each corner on the extracted core, and its
+20 kHz gain lies within 0.12 dB of the transistors' at every corner. Its
+equations, parameters and the records too long for CI (gain over the
+corners, the high-pass corner over ten mismatch samples, test-mode settling
+against offset) are in doc/model.rst. The logic is checked by a
+self-checking Icarus testbench around a reference model of pc_pulse and a
+reset test that counts unknown outputs, and flow/run.sh takes it through the
+stock OpenROAD flow for ihp-sg13g2. Three planted faults are caught in CI:
+the vcm divider's resistors transposed (row gain), the divider's output
+mirror drawn twice as wide (row hp_corner) and the test synchroniser read
+one stage early (row logic_bench); the layout fault is in section 3.
 
 ## 3 Layout
 
@@ -134,16 +154,17 @@ largest, beside it.
 The core measures 562.6 by 119.2 um, 67,073 um2, against the goal of
 0.1 mm2. DRC and LVS pass, and the project's own measurement of LU.b and the
 wide-metal spacing rules (layout/rules.py) finds no violation (CI run of
-commit 399c71d). `make gds` draws it, `make core` signs it off and
+commit 5e7ec75). `make gds` draws it, `make core` signs it off and
 `make plot` remakes the picture. The planted layout fault drops the
 substrate ties below each servo's input pair and is caught by the LU.b row.
 
 ## 4 Running it
 
-The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic
-and KLayout, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with the
-packages of requirements.txt, and the sign-off command `signoff`, which the
-project needs and does not contain. `signoff run signoff/purecouple.toml` and
+The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic,
+KLayout, OpenROAD-flow-scripts with Yosys and OpenROAD in `$FLOW_HOME`, the
+IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with the packages of
+requirements.txt, and the sign-off command `signoff`, which the project
+needs and does not contain. `signoff run signoff/purecouple.toml` and
 `signoff run signoff/pc_core.toml` judge every row; only a last line of
 SIGNOFF PASS is signed off. The rows not met yet and the parts not built yet
 are listed in signoff/pending.
@@ -161,27 +182,36 @@ Run the tests:
 Other targets are `make tester` (the tester sequence at typical), `make
 corners`, `make mc`, `make signoff`, `make gds`, `make extracted` (Magic's
 extraction with its parallel fingers merged), `make core`, `make plot`,
-`make gmid` (the gm/ID tables in doc/gmid/), and, outside CI, `make
-crossings` (doc/crossings.rst) and `make supply-stop`. `make model` stops
-with a message until the model is built. `.ci/run` installs what it needs,
+`make model`, `make flow`, `make gmid` (the gm/ID tables in doc/gmid/), and,
+outside CI, `make crossings` (doc/crossings.rst), `make supply-stop`, `make
+model-gain`, `make model-spread`, `make model-settling` and `make datasheet`
+(the curves of doc/datasheet.rst). `.ci/run` installs what it needs,
 builds the logic and the extracted core, runs the tests and `signoff run` on
 each configuration in signoff/ side by side, and prints signoff/pending.
 
 ## 5 Run time
 
 The typical tester run (power-up, 150 us of reset, 600 us of test mode and
-250 us of normal mode) took 490.3 s of transient analysis on one thread, as
+250 us of normal mode) took 358.7 s of transient analysis on one thread, as
 ngspice reports it, against a budget of 10 minutes. The longest bench runs
-are the mismatch samples that stop, which spend up to 883.1 s (sample 2)
+are the mismatch samples that stop, which spend up to 686.0 s (sample 7)
 cutting their last step before they give up. The whole CI run on a clean
-clone with an empty HOME (`.ci/run`, commit 399c71d) took 18 min 29 s of
-wall time on 8 cores, against a target of 30 minutes. Both figures are from
-that run, which shared the machine with other simulations on up to six of
-the cores for part of its time.
+clone with an empty HOME (`.ci/run`, commit 5e7ec75) took 17 min 23 s of
+wall time on 8 cores, against a target of 30 minutes, with no other job on
+the machine. The CI run of commit 399c71d, before the model, the logic
+benches and the flow were added, took 18 min 29 s beside other simulations.
+
+`signoff run signoff/purecouple.toml --release` was run once outside CI, on
+the work tree of commit 5e7ec75, and ended SIGNOFF FAIL. The release bars
+allow nothing open, and the eight rows of signoff/pending under purecouple
+failed as in CI: the five mismatch rows left without values by the stops at
+pulse edges and the three divider crossing rows. The lock and the three
+planted faults passed.
 
 ## 6 Documents
 
-doc/design_review.rst holds the review findings and the runs that cover
-them, doc/failures.rst the design failures met so far with their causes and
-fixes, and doc/crossings.rst the block benches at the crossings of the
-ranges.
+doc/datasheet.rst is the datasheet. doc/model.rst describes the model and
+holds its records, doc/design_review.rst the review findings and the runs
+that cover them, doc/failures.rst the design failures met so far with their
+causes and fixes, and doc/crossings.rst the block benches at the crossings of
+the ranges.
