@@ -37,8 +37,9 @@ set num_threads=1
 * ends the run with a timestep too small inside pc_lshift.
 * XSPICE cuts trtol to 1, which doubles the run for no change in the figures.
 * Trap rings on the internal gate nodes of the kit buffer and the level
-* shifter, and the ringing stopped runs at pulse edges; gear damps it
-* (Design failures, section 3).
+* shifter, and gear damps it. 1 pS from each node to ground goes with it, as
+* in the loop bench. Some mismatch samples still stop at a pulse edge with
+* either method (Design failures, section 3).
 option method=gear xtrtol=7 rshunt=1e12
 save outp outn xtop.vcm inp inn vdd vdd#branch
 

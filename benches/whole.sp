@@ -37,9 +37,8 @@ set num_threads=1
 * reltol stays at its default. At 1e-4 the first edge out of the dac bridge
 * ends the run with a timestep too small inside pc_lshift.
 * XSPICE cuts trtol to 1, which doubles the run for no change in the figures.
-* With a 10 ns step limit, trap stopped some runs with a time step too small
-* at the start of a bridge edge, and gear logged time reversals (failures,
-* section 3).
+* As in the tester: gear damps the ringing of trap on the internal gate nodes
+* of the kit buffer and the level shifter (Design failures, section 3).
 option method=gear xtrtol=7 rshunt=1e12
 save outp outn xtop.vcm inp inn vdd#branch
 

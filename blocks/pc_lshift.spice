@@ -21,7 +21,7 @@ XMN4   d     a      vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1
 XMP4   d     a      vdd   vdd   sg13_hv_pmos  w=2u    l=0.4u   ng=1
 
 * ---- edge aligner --------------------------------------------------------------
-* The latch node that falls leads the one that rises, so phib leaves ahead of
+* The latch node that falls moves ahead of the one that rises, so phib leaves ahead of
 * phi. Cross-coupled inverters at 60 % of the drivers pull c and d toward one
 * crossing time.
 XMN7   c     d      vss   vss   sg13_hv_nmos  w=0.6u  l=0.45u  ng=1

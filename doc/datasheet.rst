@@ -149,12 +149,12 @@ rail.
 Test mode follows reset while test is high. The tails carry 62.5 nA, and
 the loops remove an input offset of up to 25 mV quickly enough for a
 production test. After a 20 mV step the differential output returns within 5 mV in
-264 us at tt (Figure 3), and the test-mode offset is read 500 us after
+264 us at tt (Figure 3, CI run of commit 5e7ec75), and the test-mode offset is read 500 us after
 the step. test passes a two-stage synchroniser, and a change of test never
 adds a pulse.
 
 Normal mode is test low. The tails carry 3.9 nA, which puts the high-pass
-corner near 1.6 kHz. The pulse comes every 256 clocks (5.12 us) and is one
+corner at 1.58 to 1.65 kHz over the corners (section 4). The pulse comes every 256 clocks (5.12 us) and is one
 clock wide.
 
 After an input burst that clips the output, the output returns to its
@@ -195,7 +195,7 @@ offset step at 260 us (tester at tt).
 pc_core, the gain stage with both servos, is drawn from the kit's own PCells
 and measures 562.6 by 119.2 um, 67,073 um2. It passes DRC and LVS, and the
 project's measurement of LU.b and the wide-metal spacing rules finds no
-violation. The input pair is a cross-quad with dummies, the shunt halves are
+violation (CI run of commit 5e7ec75, configuration pc_core). The input pair is a cross-quad with dummies, the shunt halves are
 interleaved straight rppd segments with the vcm tap at their common centre,
 and the servos are mirror images, each with a common-centroid input pair
 and its Cc beside it. pc_bias, pc_divider and pc_lshift are not drawn yet.

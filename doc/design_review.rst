@@ -110,7 +110,7 @@ the fix or the reason for none, and the test or run that covers it. Runs are
        to 3.0% at 0.3 V differential peak.
      - serious
      - The servo's division moved into a 4:1 NMOS mirror, so every mirror
-       node carries 2 nA, and Rz of 1000 squares gives a lead zero near
+       node carries 2 nA, and Rz of 1000 squares gives a phase-advancing zero near
        35 kHz (Design failures, section 5). The zero's spread over the corners is
        left.
      - rows swing (1%) and passband_peak (0.1 dB, the project's own) at
@@ -172,7 +172,8 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - CI wall time in the README.
    * - D1
      - With the gate follower, the normal-mode tail settles too slowly when
-       hot: 25.5 us at ss, 3.0 V and 70 C against 20 us.
+       hot: 25.5 us at ss, 3.0 V and 70 C against 20 us (make crossings
+       on commit 3c5eeff).
      - moderate
      - None. Three attempts on the divider are recorded (Design failures, section
        4); the crossing is kept as a row of the project's own.
@@ -181,8 +182,8 @@ the fix or the reason for none, and the test or run that covers it. Runs are
    * - D2
      - Cold and under mismatch the tail undershoots and rings before it
        settles: 26.6 us at ff, 3.6 V and 0 C, 27.1 us at ss with bcs
-       passives, and three of ten slow mismatch samples over 20 us in the
-       reviewer's scratch runs. The follower's size is already at its
+       passives (make crossings on commit 3c5eeff), and three of ten slow
+       mismatch samples over 20 us in the reviewer's scratch runs. The follower's size is already at its
        optimum.
      - moderate
      - None, as D1. ss with bcs passives cannot be reached by a row's
@@ -191,7 +192,8 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - row divider_settle_normal_crossing; make crossings (ss_bcs).
    * - D3
      - Cold at the fast corner, the normal-mode ripple exceeds 5%: 6.85% at
-       ff, 3.6 V and 0 C with bcs passives.
+       ff, 3.6 V and 0 C with bcs passives (make crossings on commit
+       3c5eeff).
      - moderate
      - None, as D1.
      - row divider_ripple_crossing, listed in signoff/pending with its

@@ -228,7 +228,7 @@ Zero from Rz. Raising Rz from 154 to 1000 squares puts the zero
 the loss is still 1.69% at fast, and the reset-mode margin falls to 30.5
 degrees at slow. The zero does not follow the poles across corners. The
 poles follow I/(n UT) over the gate capacitance, while the zero follows rppd
-and cap_cmim, so the slow corner (cold, wcs) gets the most lead and the least
+and cap_cmim, so the slow corner (cold, wcs) gets the most phase advance and the least
 lag, and the fast corner (hot, bcs) the reverse.
 
 Division moved into the NMOS mirror. Side a now copies ia one to one into y,
@@ -271,7 +271,8 @@ transient's gain differs from a run at reltol 1e-4 by up to 0.5%, and at
 1e-4 gain_loss_pct and compression_pct agree within 0.03% (scratch reruns of
 the swing deck at tt and fast). A zero resistor that follows n UT over the
 tail current, such as a MOS device biased from a copy of the tail, would
-remove the spread of the lead. It needs new devices and has not been built.
+remove the spread of the phase advance. It needs new devices and has not been
+built.
 
 The tester's mismatch run at tt (``signoff sim`` with ten samples) gave an
 output offset of 4.19 mV at worst (sample 3) over eight samples, against

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
 
-CASES    = ROOT / "tests" / "cases" / "logic"
+RTL      = ROOT / "logic" / "pc_pulse.sv"
 PATTERNS = {top: pattern for top, _, pattern in logic.BENCHES}
 BENCH    = PATTERNS["pc_pulse_bench"]
 RESET    = PATTERNS["pc_pulse_reset"]
@@ -65,18 +65,41 @@ def test_design_passes(tmp_path):
     assert figures(result.stdout) == {"failures": "0", "unknown_outputs": "0"}
 
 
+def edited(tmp_path, old, new):
+    """A copy of the RTL with one edit, written for this test only."""
+    text = RTL.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "pc_pulse_edited.sv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+UNRESET = ("""    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) pulse <= 1'b1;
+        else        pulse <= wrap;""", """    always_ff @(posedge clk)
+        pulse <= wrap;""")
+
+
 def test_unreset_pulse_register(tmp_path):
     # Unknown from 0.1 ns until the first rising edge at 110 ns, one sample a nanosecond
-    result = wrapper(tmp_path, "--rtl", str(CASES / "pc_pulse_unreset.sv"))
+    result = wrapper(tmp_path, "--rtl", str(edited(tmp_path, *UNRESET)))
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["unknown_outputs"] == "110"
     assert int(found["failures"]) > 0
 
 
-@pytest.mark.parametrize("rtl", ["pc_pulse_truncated.sv", "pc_pulse_absent.sv"])
-def test_broken_design_prints_no_figure(tmp_path, rtl):
-    result = wrapper(tmp_path, "--rtl", str(CASES / rtl))
+def test_truncated_design_prints_no_figure(tmp_path):
+    text = RTL.read_text()
+    path = tmp_path / "pc_pulse_truncated.sv"
+    path.write_text(text[:text.index("else        count <= count + 8'd1;")])
+    result = wrapper(tmp_path, "--rtl", str(path))
+    assert result.returncode != 0
+    assert figures(result.stdout) == {}
+
+
+def test_absent_design_prints_no_figure(tmp_path):
+    result = wrapper(tmp_path, "--rtl", str(tmp_path / "pc_pulse_absent.sv"))
     assert result.returncode != 0
     assert figures(result.stdout) == {}
 
