@@ -6,10 +6,6 @@
 .include blocks/purecouple.spice
 .include blocks/pc_core.spice
 
-* ---- supply feed ---------------------------------------------------------------
-* The specification's rows use a stiff feed (Design failures, section 3).
-.param rsupply   = 1m
-
 .param t_end     = 1010u
 
 .include benches/tester_sequence.inc

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * tester_sequence.inc      tester sequence and its measurements
 * ------------------------------------------------------------------------------
-* The deck includes the stdcell netlists and the blocks, and sets the supply
-* feed rsupply and the end of the run t_end.
+* The deck includes the stdcell netlists and the blocks, and sets the end of the
+* run t_end.
 
 * ---- sequence ------------------------------------------------------------------
 * Reset covers the power-up and the minimum reset time of 150 us. Test is raised

@@ -18,7 +18,6 @@
 .param t_end     = 1200u
 .param tone      = 0.5m
 .param ripple    = 0
-.param rsupply   = 1m
 
 * ---- offset and test level ----------------------------------------------------
 VOSP   op        cm   pwl(0 0 {t_ramp} {vos/2})

@@ -1,14 +1,14 @@
 * ------------------------------------------------------------------------------
 * whole_circuit.inc        purecouple with its logic, supplies and loads
 * ------------------------------------------------------------------------------
-* The deck sets t_ramp, t_release, t_tone, tone, ripple and rsupply, adds any
-* bypass capacitor at vdd, and drives
-* op, on and test_a.
+* The deck sets t_ramp, t_release, t_tone, tone and ripple, and drives op, on
+* and test_a.
 
 * ---- supplies and reference ----------------------------------------------------
 VDD    vdd_ramp  0    pwl(0 0 {t_ramp} {vdd})
 VRIP   vdd_src   vdd_ramp  sin(0 {ripple} 10k {t_tone})
-RDD    vdd_src   vdd  {rsupply}
+RDD    vdd_src   vdd  1
+CDD    vdd       vss  1n
 VDDL   vdd_logic 0    pwl(0 0 {t_ramp} {vdd_logic})
 VDDB   vdd_buf   0    pwl(0 0 {t_ramp} {vdd_logic})
 VSS    vss       0    0
@@ -45,9 +45,13 @@ ALOG   [clk rst_n test]  [pulse_d]  pc_pulse_model
 * (Design failures, section 3).
 .model pc_pulse_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pc_pulse.vvp"]
 +                         delay=12.5n
-ADAC   [pulse_d]  [pulse_l]  bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2}
-+                            t_rise=100p t_fall=100p)
+* A one-way bidi bridge posts breakpoints at both ends of its edge. The dac
+* bridge posts one at the start only, so one solve had to flip the buffer and
+* the level shifter's latch, and at some edges it ended in NaN and a time step
+* too small (Design failures, section 3).
+ADAC   [pulse_l]  [pulse_d]  bridge_out
+.model bridge_out bidi_bridge(direction=0 out_low=0 out_high={vdd_logic}
++                             t_rise=100p t_fall=100p)
 XBUF   pulse     pulse_l  vdd_buf  vss  sg13g2_buf_2
 
 * ---- device under test ---------------------------------------------------------
