@@ -27,7 +27,7 @@ endif
 
 # ---- whole circuit -------------------------------------------------------------
 typ: logic extracted
-	$(SIM) whole --corner tt --at test_mode=$(TEST_LEVEL)
+	$(SIM) whole --corner tt --at cload=2p --at vos=20m --at test_mode=$(TEST_LEVEL)
 
 tester: logic extracted
 	$(SIM) tester --corner tt

@@ -143,6 +143,12 @@ def precheck_mv(record, at):
             for name in ("outp", "outn")}
 
 
+def split_mv(record, at):
+    outp, outn, vcm = (np.interp(at, record["time"], record[name])
+                       for name in ("outp", "outn", "vcm"))
+    return 1e3 * abs(outp - outn), 1e3 * abs((outp + outn) / 2 - vcm)
+
+
 # ------------------------------------------------------------------------------
 # Tone fit
 # ------------------------------------------------------------------------------
@@ -185,6 +191,8 @@ def arguments(argv):
     parser.add_argument("--spur", type=float, required=True, metavar="HZ")
     parser.add_argument("--supply", type=float, metavar="HZ",
                         help="frequency of a sine on vdd, fitted for supply rejection")
+    parser.add_argument("--common-mode", action="store_true",
+                        help="pre-check the differential output and print the common mode")
     return parser.parse_args(argv)
 
 
@@ -199,13 +207,23 @@ def main(argv=None):
     check_timing(time, args)
 
     # pre-check
-    offsets = precheck_mv(record, args.precheck_at)
-    worst = max(offsets, key=offsets.get)
+    # With --common-mode the servos' shared offset is printed as its own figure,
+    # and only the differential output must be at rest.
     limit = precheck_limit_mv()
-    print(f"precheck_mv = {offsets[worst]:.6g}")
-    if offsets[worst] > limit:
-        fail(f"{worst} is {offsets[worst]:.3f} mV from vcm at {args.precheck_at:g} s, "
-             f"above the {limit:g} mV limit; the outputs were not at vcm before the offset step")
+    if args.common_mode:
+        differential, common = split_mv(record, args.precheck_at)
+        print(f"precheck_mv = {differential:.6g}")
+        print(f"common_mode_mv = {common:.6g}")
+        if differential > limit:
+            fail(f"outp - outn is {differential:.3f} mV at {args.precheck_at:g} s, "
+                 f"above the {limit:g} mV limit; the output was not at rest before the tone")
+    else:
+        offsets = precheck_mv(record, args.precheck_at)
+        worst = max(offsets, key=offsets.get)
+        print(f"precheck_mv = {offsets[worst]:.6g}")
+        if offsets[worst] > limit:
+            fail(f"{worst} is {offsets[worst]:.3f} mV from vcm at {args.precheck_at:g} s, "
+                 f"above the {limit:g} mV limit; the outputs were not at vcm before the offset step")
 
     # gain
     t0, t1 = args.window

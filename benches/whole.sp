@@ -8,10 +8,7 @@
 
 * ---- sequence ------------------------------------------------------------------
 * The offset is there from power-up, so the reset-mode servos remove it before
-* release. The test input stays at test_mode, which make typ sets, for the
-* whole run.
-.param vos       = 20m
-.param cload     = 2p
+* release. The test input stays at test_mode for the whole run.
 .param t_ramp    = 10u
 .param t_release = 160u
 .param t_tone    = 960u

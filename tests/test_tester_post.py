@@ -231,6 +231,29 @@ def test_precheck_limit_with_seed(run, refused, monkeypatch):
     assert "outp" in message and "15 mV limit" in message
 
 
+COMMON_ARGS = ARGS + ["--common-mode"]
+
+
+@pytest.mark.parametrize("offset_p, offset_n, differential, common", [
+    (-8.6e-3, -8.6e-3, 0.0, 8.6),
+    (-8.0e-3, -11.0e-3, 3.0, 9.5),
+    (-11.0e-3, -8.0e-3, 3.0, 9.5),
+    (6.0e-3, 2.0e-3, 4.0, 4.0),
+])
+def test_common_mode_split(run, offset_p, offset_n, differential, common):
+    result = run(signals(offset_p=offset_p, offset_n=offset_n), COMMON_ARGS)
+    assert result["precheck_mv"] == pytest.approx(differential, abs=1e-6)
+    assert result["common_mode_mv"] == pytest.approx(common, abs=1e-6)
+    assert result["gain_db"] == pytest.approx(46.0, abs=0.05)
+
+
+def test_common_mode_judges_differential(refused):
+    message, result = refused(signals(offset_p=4e-3, offset_n=-3e-3), COMMON_ARGS)
+    assert result["precheck_mv"] == pytest.approx(7.0, abs=1e-6)
+    assert result["common_mode_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert "outp - outn is 7.000 mV" in message and "5 mV limit" in message
+
+
 def test_command_line(tmp_path):
     write(tmp_path, signals(offset_p=8e-3))
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_SEED="",

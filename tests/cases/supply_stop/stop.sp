@@ -12,8 +12,6 @@
 .include blocks/pc_core.spice
 
 * ---- sequence, as in the tester to 300 us --------------------------------------
-.param rsupply   = 1
-CDD    vdd       vss  1n
 .param t_ramp    = 10u
 .param t_release = 160u
 .param t_step    = 260u
