@@ -15,9 +15,9 @@ VVP     := build/logic/pc_pulse.vvp
 SOURCES := logic/pc_pulse.sv logic/pc_pulse_cosim.sv
 
 ifeq ($(MODE),normal)
-  TEST_LEVEL := 0
+  WHOLE := whole
 else ifeq ($(MODE),test)
-  TEST_LEVEL := 1
+  WHOLE := whole_test
 else
   $(error MODE must be normal or test, not '$(MODE)')
 endif
@@ -27,7 +27,7 @@ endif
 
 # ---- whole circuit -------------------------------------------------------------
 typ: logic extracted
-	$(SIM) whole --corner tt --at cload=2p --at vos=20m --at test_mode=$(TEST_LEVEL)
+	$(SIM) $(WHOLE) --corner tt
 
 tester: logic extracted
 	$(SIM) tester --corner tt
@@ -70,7 +70,7 @@ plot: gds
 	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/pc_core_layout.png
 
 # ---- the 1 ohm stop, outside CI ------------------------------------------------
-# Samples 1, 2 and 4 stop with a time step too small; sample 3 reaches 300 us.
+# Every sample reaches 300 us with the bidi bridge (Design failures, section 3).
 supply-stop: logic extracted
 	signoff sim tools/supply_stop.toml supply_stop --corner tt --samples 4
 

@@ -33,13 +33,11 @@ VTST   test_a    0    pwl(0 1 {t_read} 1 {t_read+1n} 0)
 .control
 set num_threads=1
 
-* reltol stays at its default. At 1e-4 the first edge out of the dac bridge
-* ends the run with a timestep too small inside pc_lshift.
-* XSPICE cuts trtol to 1, which doubles the run for no change in the figures.
-* Trap rings on the internal gate nodes of the kit buffer and the level
-* shifter, and gear damps it. 1 pS from each node to ground goes with it, as
-* in the loop bench. Some mismatch samples still stop at a pulse edge with
-* either method (Design failures, section 3).
+* reltol stays at its default. At 1e-4 the first bridge edge ended the pulse
+* bench with a time step too small inside pc_lshift. XSPICE cuts trtol to 1,
+* which doubles the run for no change in the figures. Gear damps the ringing of
+* trap on the internal gate nodes of the kit buffer and the level shifter, and
+* 1 pS from each node to ground goes with it, as in the loop bench.
 option method=gear xtrtol=7 rshunt=1e12
 save outp outn xtop.vcm inp inn vdd vdd#branch
 

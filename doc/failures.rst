@@ -36,88 +36,40 @@ logic's own time. The tester limits the step to 10 ns and the pulse bench to
 3 Time step too small at pulse edges
 ------------------------------------
 
-The first edge out of the dac bridge stopped the pulse bench at reltol 1e-4,
-so the decks keep the default reltol. XSPICE also cuts trtol to 1 when A
-devices are present; ``xtrtol=7`` restores the default, which cut a 120 us
-scratch trial from 67 s to 35 s with the output offset unchanged to 0.3 uV.
+The whole-circuit runs stopped at pulse edges in most mismatch samples. In
+the CI run of commit 5e7ec75, 7 of the 10 tester samples at tt stopped, and 3
+of 4 samples of the same sequence with vdd fed through 1 ohm and 1 nF, each
+with a last time step of 1.25e-20 s at the start of a pulse edge, reported
+at vdd. The dac bridge that turned the logic's pulse into a voltage posted a
+breakpoint only at the start of its 100 ps edge. The first step after a
+breakpoint is a tenth of the 10 ns step limit, so the whole edge fell inside
+one 1 ns step, and Newton had to flip the kit buffer, the level shifter's
+latch and its edge aligner in one solve. At some edges that solve diverged
+to NaN, and the solver retried every smaller step from the NaN vector down
+to delmin/8. Which edge failed depended on the mismatch draw, so the changes
+tried before the cause was known (gear or trap, other bridge edges and step
+limits, feeds and bypass at vdd, Newton's iteration limit, breakpoint
+spacing, node capacitance) only moved the stops to other samples.
 
-With the supply fed through 1 ohm and 1 nF of bypass, two of ten mismatch
-samples of the tester once stopped with a time step too small at vdd, about
-10 ns into a test-mode pulse (a ``signoff run`` of the work tree with gear,
-then a ``signoff sim`` with trap). Gear and trap failed on different samples,
-and 100 nF of bypass, itl4=100 or a 1 kOhm source for the logic pulse only
-moved the failure (scratch reruns of the failing samples). The benches of the
-specification's rows have fed vdd through 1 mOhm since then.
+The benches now drive the kit buffer through a bidi bridge used one way,
+which posts breakpoints at both ends of its edge and drives through its own
+20 ohm. No circuit, option or tolerance changed. All ten tester samples at
+tt then ran to 1010 us with vdd through 1 ohm and 1 nF (``signoff sim`` of
+the tester at tt with ten samples, commit 2861ebb): offsets of 0.63 to
+3.89 mV, gains of 47.70 to 48.51 dB, pre-checks up to 7.99 mV (sample 7) and
+a supply rejection of 68.42 dB at least. The tester and whole benches have fed
+vdd through 1 ohm and 1 nF since then, and ``make supply-stop`` keeps the
+1 ohm deck that used to stop (tests/cases/supply_stop/stop.sp, trap, 300 us).
 
-The supply bench runs the tester sequence through 1 ohm and 1 nF. Its three
-corners ran through, but of four mismatch samples at tt on the extracted core,
-sample 2 logged two time reversals in the Icarus shim, at 161.0 and 261.1 us,
-and sample 4 logged 190 of them from reset release at 160.6 us on and stopped
-at 282.9 us with a time step too small at vdd (``signoff sim`` of the supply
-bench at tt with four samples). The same sample with the schematic core ran
-through (scratch run to 300 us).
-
-With the servo's divided NMOS mirror drawn and extracted, the tester failed
-at the stiff feed as well. Of its first four mismatch samples at tt, sample
-1 logged 836 time reversals, sample 2 three and sample 4 nine, from the
-first test-mode pulse at 160.65 us on (``signoff sim`` of the tester with
-ten samples, stopped after the first four). Changes of one setting each,
-tried on the failing samples (scratch runs, and ``signoff sim`` of the
-tester and supply benches with every corner and sample), each moved the
-failures to other samples or turned reversals into stops: gear, bridge edges
-of 1 ns or 2 ns, a 5 ns step limit, a 1 kOhm or RC feed to the kit buffer, no
-bypass capacitor at vdd, and 1 pS from each node to ground. With 1 ns edges
-and no bypass, 6 of 13 tester runs stopped; with 2 ns edges nearly all did.
-Two causes were then told apart.
-
-Time reversals. d_cosim runs Icarus only over a time step that the solver
-has accepted. When Icarus makes an output more than the model's output delay
-(1 ns by default) before the end of that step, d_cosim cuts the step short
-to just after the output, so that the analog side sees it in time. A clock
-edge can lie up to the 10 ns step limit before the end of a step, so nearly
-every pulse edge cut a step. When the shortened step then failed, the solver
-stepped back behind the time that Icarus had already reached, and Icarus
-logged a reversal. With the output delay set to 10 ns, the step limit, an
-output always reaches the analog side ahead of its time and no step is cut.
-The samples that had logged 2 to 943 reversals logged none (scratch reruns
-of samples 1, 2, 4, 6 and 9 to 300 us). The pulse train then lags the clock
-by 10 ns, which no row of the whole circuit reads.
-
-Stops at pulse edges. Every stop fell on the first time point of a bridge
-edge, where Newton failed at each smaller step down to 1e-20 s, reported at
-vdd. A scratch rerun that saved every node up to such a stop showed the
-internal gate nodes of the PSP devices in the kit buffer and the level
-shifter, and the buffer and level-shifter nodes themselves, alternating by
-0.2 to 2 mV from one time point to the next before the edge. That is the
-undamped ringing of the trapezoidal rule on nodes whose time constants are
-far below the step. The benches therefore integrate with gear, which damps
-it; gear had caused more reversals only while steps were still cut. They
-also keep 1 pS from each node to ground, and the stiff feed has no bypass
-capacitor, which with 1 mOhm made a node of 1 ps.
-
-Gear did not remove the stops. With the output delay at 10 ns, which puts
-every bridge edge on a clock edge, 4 of 13 tester runs and 3 of 7 supply
-runs stopped, each exactly on a clock edge (``signoff sim`` of both benches
-at every corner and sample). With 12.5 ns the stops fell at the start of a
-bridge edge instead.
-
-With 12.5 ns, 7 of the 10 mismatch samples of the tester and 3 of the 4 of
-the supply bench stopped, and no corner run did (the same, with the decks as
-committed). Each stop reports a last step of 1.25e-20 s, the eighth of
-1e-19 s, a few units in the last place of the time itself at 100 us to 1 ms.
-Raising Newton's iteration limit to 40 or 100, a minimum breakpoint spacing
-of 1 or 10 ps, or a minimum step of 1e-25 s left the stop of sample 8 at the
-same time (scratch reruns), and so did 40 or 100 iterations for samples 1
-and 5. Driving the level shifter from the bridge without the kit buffer ran
-one stopping sample through, and so did removing the level shifter's edge
-aligner or raising its node capacitance to 10 fF, but single samples have
-moved with every change so far. The cause is not found. The runs that stop
-are listed in signoff/pending under the rows that they leave without a
-value, with the figures of the samples that ran.
-The specification's rows stay on the stiff feed until the stops are found.
-``make supply-stop`` runs tests/cases/supply_stop/stop.sp, the tester
-sequence to 300 us through 1 ohm and 1 nF with trap, whose samples 1, 2 and
-4 stop in this way (make supply-stop on the work tree before this note).
+Two settings found on the way stay. The decks keep ngspice's default reltol,
+because at 1e-4 the first bridge edge stopped the pulse bench, and
+``xtrtol=7`` undoes XSPICE's cut of trtol to 1, which halved a 120 us trial
+with the output offset unchanged to 0.3 uV. The logic's output delay of
+12.5 ns lies above the 10 ns step limit and off the clock's 10 ns grid.
+Icarus runs only over steps that the solver has accepted, and an output made
+more than the delay before the end of a step cut that step short. When the
+shortened step then failed, the solver stepped back behind Icarus, which
+logged a time reversal (up to 943 in one sample before the change).
 
 4 Normal-mode tail settling after reset
 ---------------------------------------

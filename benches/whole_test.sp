@@ -1,0 +1,16 @@
+* whole_test: the whole circuit in test mode with a 20 mV input offset
+* ------------------------------------------------------------------------------
+* whole_test.sp            whole circuit in test mode
+* ------------------------------------------------------------------------------
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include blocks/purecouple.spice
+.include blocks/pc_core.spice
+
+* Test-mode pulses hold most of the time points, and the test-mode servo
+* settles within tens of microseconds, so the tone starts 200 us after release.
+.param test_level = 1
+.param t_tone     = 360u
+.param t_end      = 600u
+
+.include benches/whole_sequence.inc
+.end
