@@ -206,3 +206,15 @@ the fix or the reason for none, and the test or run that covers it. Runs are
        temperature or supply reaches, and make crossings for the rest.
      - rows divider_ripple_crossing, divider_settle_test_crossing and
        divider_settle_normal_crossing (CI); Crossings of the ranges.
+   * - DR15
+     - 7 of 10 tester samples and 3 of 4 samples of the 1 ohm case stopped
+       with a time step of 1.25e-20 s at the start of a pulse edge. The dac
+       bridge posted a breakpoint only at the start of its edge, so one
+       solve had to flip the buffer and the level shifter's latch.
+     - fatal
+     - A bidi bridge used one way, which posts both ends of the edge (Design
+       failures, section 3). The tester and whole benches then moved to
+       1 ohm and 1 nF at vdd.
+     - rows test_offset_mc, precheck_mc, supply_rejection_mc,
+       supply_gain_mc and supply_offset_mc over all ten samples (CI); make
+       supply-stop.
