@@ -20,8 +20,12 @@ XMN2   nc2   nc2    vss   vss   sg13_hv_nmos  w=6u   l=2u  ng=3
 
 * ---- tail and servo second-stage diodes ----------------------------------------
 * The gain-stage tail and the servo sinks copy these diodes in fingers.
-XMP5   vtail vbp    vdd   vdd   sg13_hv_pmos  w=10u  l=2u  ng=1       $ 1 uA
-XMN5   vtail vtail  vss   vss   sg13_hv_nmos  w=2u   l=2u  ng=1       $ unit diode for the 90 uA tail
+* Each injector carries half the tail less its load, so the tail's reference
+* sets the spread of the offset range. XMN5 is an array of nine units of the
+* tail finger and XMP5 one of nine load fingers. A single 2u/2u unit has 3.5 mV
+* of threshold sigma, about 4% of the tail at gm/ID 12.
+XMP5   vtail vbp    vdd   vdd   sg13_hv_pmos  w=90u  l=2u  ng=9       $ 9 uA, nine load fingers
+XMN5   vtail vtail  vss   vss   sg13_hv_nmos  w=18u  l=2u  ng=9       $ nine tail fingers, 1:10 to the 90 uA tail
 XMP3   vbn   vbp    vdd   vdd   sg13_hv_pmos  w=10u  l=2u  ng=1       $ 1 uA
 XMN4   vbn   vbn    vss   vss   sg13_hv_nmos  w=2u   l=2u  ng=1       $ unit diode for the servo sinks
 
