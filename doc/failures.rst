@@ -363,3 +363,59 @@ ringing state rather than at rest: at tt the input pair's two currents
 summed 0.25 uA short of the 92.86 uA tail, and with gear the 20 kHz gain read
 48.229 dB against 48.214 dB (scratch runs of the model's decks at tt). The
 ac bench now uses gear and 1 pS as well.
+
+10 Offset range under mismatch
+------------------------------
+
+The range bench ramps the input offset from rest with the servos in reset
+and reads, for each sign, the offset at which either output first lies
+10 mV from its level at zero offset. Over ten mismatch samples at slow and
+at fast with 0 C the mean less three sigma fell below the 30 mV of the row
+offset_range_mc, while every corner without mismatch read 41 mV or more
+(``signoff sim`` of the range bench at slow and at fast with
+``--at temp=0`` and ten samples, commit d1fe35a).
+
+Each injector carries half the 90 uA tail less its 27 uA load. The tail
+copied a single 2u/2u diode, XMN5, fed by a single load finger, XMP5. With
+7 mV um of threshold sigma the diode's 4 um2 give 3.5 mV, about 4% of the
+tail at its gm/ID of 12, so 1.8 uA of sigma on an 18 uA standing current.
+XMN5 is now nine units of the tail finger and XMP5 nine load fingers, which
+cuts both terms by three for 8 uA more supply current. The tail, the loads
+and the gain-stage core are unchanged, and the figures without mismatch
+moved by less than 0.01 mV. The table gives both runs, before the change
+(commit d1fe35a) and after it (commit 12d5f82).
+
+==========================  ===========  ===========  ===========  ===========
+range_mv over ten samples   slow before  slow after   fast before  fast after
+==========================  ===========  ===========  ===========  ===========
+mean, mV                    41.07        40.91        41.47        41.31
+sigma, mV                   4.31         1.71         4.36         1.73
+mean less three sigma, mV   28.14        35.79        28.39        36.11
+least sample, mV            35.32        38.85        35.69        39.25
+without mismatch, mV        41.31        41.31        41.70        41.70
+==========================  ===========  ===========  ===========  ===========
+
+The supply current of the small-signal benches' operating point at tt rose
+from 115.6 to 123.8 uA (range bench at tt, commits d1fe35a and 12d5f82).
+The table compares the other small-signal benches before and after the
+change (``signoff sim`` of each bench at every corner, psrr with
+``--samples 0``, commits d1fe35a and 12d5f82).
+
+=================================  ===================  ===================  ===================
+Figure                             tt                   slow                 fast
+=================================  ===================  ===================  ===================
+ac gain_db, dB                     48.240, 48.240       49.137, 49.137       46.883, 46.883
+ac f3db_hz, kHz                    236.6, 236.6         224.5, 224.5         251.3, 251.3
+ac peak_db, dB                     0.00001, 0.00001     0.0078, 0.0078       0.0129, 0.0129
+loop pm_deg, deg                   89.10, 89.10         90.01, 90.01         88.06, 88.06
+loop pm_reset_cm_deg, deg          53.09, 47.21         51.15, 45.14         56.83, 51.19
+psrr psrr_db, dB                   68.87, 68.85         69.95, 69.93         65.40, 65.39
+noise vn_uv, uV                    5.584, 5.574         5.358, 5.347         6.023, 6.036
+=================================  ===================  ===================  ===================
+
+Only the reset-mode common-mode margin moved, by about 6 degrees at every
+corner, with its crossover from 1.64 to 1.79 MHz at tt. The one change that
+the core sees is vtail driven from a ninefold lower impedance, and the path
+from there into the common-mode loop was not traced. The lowest margins,
+45.1 degrees at slow and 44.3 degrees at slow and 3.6 V, still hold the
+30 degrees of stability_reset and its crossing.
