@@ -25,7 +25,7 @@ set num_threads=1
 * With trap the pseudo-transient ends in a ringing state: at tt the pair's
 * two currents summed 0.25 uA short of the tail. Gear ends at rest, as in the
 * loop and psrr benches (Design failures, section 9).
-option method=gear rshunt=1e12
+option method=gear rshunt=1e13
 optran 0 0 0 10u 100m 0
 
 ac dec 40 10 10meg
@@ -43,5 +43,25 @@ print peak_db
 set wr_singlescale
 set wr_vecnames
 wrdata ac_response.dat vd
+
+* ---- operating point against rest ----------------------------------------------
+* A pseudo-transient cut short leaves the servos slewing, and the figures above
+* can still look plausible. A 30 us transient from the same operating point,
+* without uic, gives the outputs against vcm at its start and the drift of the
+* servo outputs. The drift is read from 10 us on, after the servo's own inner
+* poles near 55 kHz have settled the step of a few microvolts that the first
+* time points make.
+save outp outn vcm ctlp ctln
+option noinit
+tran 0.5u 30u 0 0.5u
+meas tran ctlp_10us_v find v(ctlp) at=10u
+meas tran ctlp_30us_v find v(ctlp) at=30u
+meas tran ctln_10us_v find v(ctln) at=10u
+meas tran ctln_30us_v find v(ctln) at=30u
+let out_vcm_v = max(abs(v(outp)[0] - v(vcm)[0]), abs(v(outn)[0] - v(vcm)[0]))
+let drift_v = max(abs(ctlp_30us_v - ctlp_10us_v), abs(ctln_30us_v - ctln_10us_v))
+let out_vcm_mv = 1000 * out_vcm_v
+let servo_drift_v_per_s = drift_v / 20u
+print out_vcm_mv servo_drift_v_per_s
 .endc
 .end

@@ -31,10 +31,11 @@ set num_threads=1
 * 1 pS from each node to ground and, in reset mode, 0.1 us steps over 1 ms
 * carry it through; 1 pS is under 0.1% of the conductance at the servo's 2 nA
 * mirror nodes, and the loops settle in reset within 60 us (startup).
-option method=gear rshunt=1e12
+option method=gear rshunt=1e13
 optran 0 0 0 10u 100m 0
 
 * ---- normal, test and reset tails ----------------------------------------------
+save outp outn vcm servop servon gatep gaten vinjp#branch vinjn#branch
 let step = 0
 foreach tail 3.906e-9 62.5e-9 1e-6
   alter idiv dc = $tail
@@ -43,6 +44,23 @@ foreach tail 3.906e-9 62.5e-9 1e-6
   end
   set mode = "$&step"
   let step = step + 1
+
+  * Operating point against rest, as in the ac bench. Test mode shares the
+  * normal mode's pseudo-transient and its loops are 16 times faster, so only
+  * normal and reset mode are checked.
+  if $mode ne 1
+    option noinit
+    tran 0.5u 30u 0 0.5u
+    meas tran servop_10us_v find v(servop) at=10u
+    meas tran servop_30us_v find v(servop) at=30u
+    meas tran servon_10us_v find v(servon) at=10u
+    meas tran servon_30us_v find v(servon) at=30u
+    let out_vcm = 1000 * max(abs(v(outp)[0] - v(vcm)[0]), abs(v(outn)[0] - v(vcm)[0]))
+    let drift = max(abs(servop_30us_v - servop_10us_v), abs(servon_30us_v - servon_10us_v))
+    let drift = drift / 20u
+    set out_vcm_$mode = "$&out_vcm"
+    set drift_$mode = "$&drift"
+  end
   alter vinjp acmag = 1
   alter iinjp acmag = 0
   ac dec 40 10 100meg
@@ -99,5 +117,10 @@ let pm_reset_deg = vecmin(resets)
 print pm_normal_dm_deg pm_normal_cm_deg pm_test_dm_deg pm_test_cm_deg
 print pm_reset_dm_deg pm_reset_cm_deg fc_normal_dm_hz fc_test_dm_hz fc_reset_dm_hz
 print pm_deg pm_reset_deg
+
+* ---- operating points against rest ---------------------------------------------
+let out_vcm_mv = max($out_vcm_0, $out_vcm_2)
+let servo_drift_v_per_s = max($drift_0, $drift_2)
+print out_vcm_mv servo_drift_v_per_s
 .endc
 .end

@@ -30,5 +30,20 @@ setplot noise2
 let vn_uv = inoise_total * 1e6
 let vn_out_uv = onoise_total * 1e6
 print vn_uv vn_out_uv
+
+* ---- operating point against rest ----------------------------------------------
+* As in the ac bench: a 30 us transient from the operating point, without uic.
+save outp outn vcm ctlp ctln
+option noinit
+tran 0.5u 30u 0 0.5u
+meas tran ctlp_10us_v find v(ctlp) at=10u
+meas tran ctlp_30us_v find v(ctlp) at=30u
+meas tran ctln_10us_v find v(ctln) at=10u
+meas tran ctln_30us_v find v(ctln) at=30u
+let out_vcm_v = max(abs(v(outp)[0] - v(vcm)[0]), abs(v(outn)[0] - v(vcm)[0]))
+let drift_v = max(abs(ctlp_30us_v - ctlp_10us_v), abs(ctln_30us_v - ctln_10us_v))
+let out_vcm_mv = 1000 * out_vcm_v
+let servo_drift_v_per_s = drift_v / 20u
+print out_vcm_mv servo_drift_v_per_s
 .endc
 .end

@@ -23,7 +23,7 @@ set num_threads=1
 * As in the loop bench: with trap the pseudo-transient ended in NaN at every
 * node in one mismatch sample at tt on the extracted core (a signoff run of
 * the work tree). Gear and 1 pS from each node to ground carry it through.
-option method=gear rshunt=1e12
+option method=gear rshunt=1e13
 optran 0 0 0 10u 100m 0
 
 * ---- rejection at each corrected input offset --------------------------------
@@ -56,5 +56,22 @@ let psrr_n25mv_db = db($gain_2 / $supply_2)
 let gain_10k_db   = db($gain_0)
 let psrr_db = min(psrr_0mv_db, min(psrr_p25mv_db, psrr_n25mv_db))
 print gain_10k_db psrr_0mv_db psrr_p25mv_db psrr_n25mv_db psrr_db
+
+* ---- operating point against rest ----------------------------------------------
+* As in the ac bench: a 30 us transient from the operating point, without uic.
+* It runs at the last offset, -25 mV, one of the two that load the injectors
+* unequally.
+save outp outn vcm ctlp ctln
+option noinit
+tran 0.5u 30u 0 0.5u
+meas tran ctlp_10us_v find v(ctlp) at=10u
+meas tran ctlp_30us_v find v(ctlp) at=30u
+meas tran ctln_10us_v find v(ctln) at=10u
+meas tran ctln_30us_v find v(ctln) at=30u
+let out_vcm_v = max(abs(v(outp)[0] - v(vcm)[0]), abs(v(outn)[0] - v(vcm)[0]))
+let drift_v = max(abs(ctlp_30us_v - ctlp_10us_v), abs(ctln_30us_v - ctln_10us_v))
+let out_vcm_mv = 1000 * out_vcm_v
+let servo_drift_v_per_s = drift_v / 20u
+print out_vcm_mv servo_drift_v_per_s
 .endc
 .end

@@ -44,6 +44,21 @@ set offset_p = "$&offset_side"
 let offset_side = -offset / 2
 set offset_n = "$&offset_side"
 
+* ---- operating point against rest ----------------------------------------------
+* As in the ac bench: a 30 us transient from the operating point, without uic,
+* while the tone's amplitude is still zero.
+option noinit
+tran 0.5u 30u 0 0.5u
+meas tran ctlp_10us_v find v(ctlp) at=10u
+meas tran ctlp_30us_v find v(ctlp) at=30u
+meas tran ctln_10us_v find v(ctln) at=10u
+meas tran ctln_30us_v find v(ctln) at=30u
+let out_vcm_v = max(abs(v(outp)[0] - v(vcm)[0]), abs(v(outn)[0] - v(vcm)[0]))
+let drift_v = max(abs(ctlp_30us_v - ctlp_10us_v), abs(ctln_30us_v - ctln_10us_v))
+let out_vcm_mv = 1000 * out_vcm_v
+let servo_drift_v_per_s = drift_v / 20u
+print out_vcm_mv servo_drift_v_per_s
+
 * ---- tone at the same operating point, small then full -------------------------
 * The tone starts from the settled operating point, and the servo's start-up
 * transient decays over the first cycles, so only the last full cycle is
