@@ -50,16 +50,19 @@ wrdata ac_response.dat vd
 * without uic, gives the outputs against vcm at its start and the drift of the
 * servo outputs. The drift is read from 10 us on, after the servo's own inner
 * poles near 55 kHz have settled the step of a few microvolts that the first
-* time points make.
+* time points make. meas keeps seven digits, so it reads the movement from the
+* start rather than the voltage itself.
 save outp outn vcm ctlp ctln
 option noinit
 tran 0.5u 30u 0 0.5u
-meas tran ctlp_10us_v find v(ctlp) at=10u
-meas tran ctlp_30us_v find v(ctlp) at=30u
-meas tran ctln_10us_v find v(ctln) at=10u
-meas tran ctln_30us_v find v(ctln) at=30u
+let ctlp_moved = v(ctlp) - v(ctlp)[0]
+let ctln_moved = v(ctln) - v(ctln)[0]
+meas tran ctlp_moved_10us_v find ctlp_moved at=10u
+meas tran ctlp_moved_30us_v find ctlp_moved at=30u
+meas tran ctln_moved_10us_v find ctln_moved at=10u
+meas tran ctln_moved_30us_v find ctln_moved at=30u
 let out_vcm_v = max(abs(v(outp)[0] - v(vcm)[0]), abs(v(outn)[0] - v(vcm)[0]))
-let drift_v = max(abs(ctlp_30us_v - ctlp_10us_v), abs(ctln_30us_v - ctln_10us_v))
+let drift_v = max(abs(ctlp_moved_30us_v - ctlp_moved_10us_v), abs(ctln_moved_30us_v - ctln_moved_10us_v))
 let out_vcm_mv = 1000 * out_vcm_v
 let servo_drift_v_per_s = drift_v / 20u
 print out_vcm_mv servo_drift_v_per_s

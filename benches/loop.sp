@@ -51,12 +51,14 @@ foreach tail 3.906e-9 62.5e-9 1e-6
   if $mode ne 1
     option noinit
     tran 0.5u 30u 0 0.5u
-    meas tran servop_10us_v find v(servop) at=10u
-    meas tran servop_30us_v find v(servop) at=30u
-    meas tran servon_10us_v find v(servon) at=10u
-    meas tran servon_30us_v find v(servon) at=30u
+    let servop_moved = v(servop) - v(servop)[0]
+    let servon_moved = v(servon) - v(servon)[0]
+    meas tran servop_moved_10us_v find servop_moved at=10u
+    meas tran servop_moved_30us_v find servop_moved at=30u
+    meas tran servon_moved_10us_v find servon_moved at=10u
+    meas tran servon_moved_30us_v find servon_moved at=30u
     let out_vcm = 1000 * max(abs(v(outp)[0] - v(vcm)[0]), abs(v(outn)[0] - v(vcm)[0]))
-    let drift = max(abs(servop_30us_v - servop_10us_v), abs(servon_30us_v - servon_10us_v))
+    let drift = max(abs(servop_moved_30us_v - servop_moved_10us_v), abs(servon_moved_30us_v - servon_moved_10us_v))
     let drift = drift / 20u
     set out_vcm_$mode = "$&out_vcm"
     set drift_$mode = "$&drift"
