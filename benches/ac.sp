@@ -24,7 +24,8 @@ set num_threads=1
 * left the slow corner railed. A 100 ms pseudo-transient lets them settle.
 * With trap the pseudo-transient ends in a ringing state: at tt the pair's
 * two currents summed 0.25 uA short of the tail. Gear ends at rest, as in the
-* loop and psrr benches (Design failures, section 9).
+* loop and psrr benches (Design failures, section 9). The node shunts are
+* 0.1 pS, since 1 pS held the outputs 8.6 mV below vcm at tt (section 10).
 option method=gear rshunt=1e13
 optran 0 0 0 10u 100m 0
 

@@ -28,9 +28,10 @@ set num_threads=1
 * The servo nodes need a long pseudo-transient for their operating point.
 * On the extracted core at 3.6 V the pseudo-transient ended in NaN at every
 * node, with trap at 27 C and 0 C and with gear at 0 C (make crossings). Gear,
-* 1 pS from each node to ground and, in reset mode, 0.1 us steps over 1 ms
-* carry it through; 1 pS is under 0.1% of the conductance at the servo's 2 nA
-* mirror nodes, and the loops settle in reset within 60 us (startup).
+* a shunt from each node to ground and, in reset mode, 0.1 us steps over 1 ms
+* carry it through, and the loops settle in reset within 60 us (startup).
+* The shunts are 0.1 pS. With 1 pS the normal-mode outputs sat 8.6 mV below
+* vcm at tt (Design failures, section 10).
 option method=gear rshunt=1e13
 optran 0 0 0 10u 100m 0
 

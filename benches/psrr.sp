@@ -22,7 +22,8 @@ set num_threads=1
 * The servo nodes need a long pseudo-transient for their operating point.
 * As in the loop bench: with trap the pseudo-transient ended in NaN at every
 * node in one mismatch sample at tt on the extracted core (a signoff run of
-* the work tree). Gear and 1 pS from each node to ground carry it through.
+* the work tree). Gear and a shunt from each node to ground carry it through,
+* at 0.1 pS as in the loop bench.
 option method=gear rshunt=1e13
 optran 0 0 0 10u 100m 0
 

@@ -195,6 +195,44 @@ tail still reads -1.1%. With this netlist the tester reads 48.26 dB of gain,
 1.53 mV at the pre-check and an output offset of 1.7 uV (``signoff sim`` of
 the tester at tt).
 
+Attempt 4 gave the ripple filter a resistance that follows the follower's
+current. The gates of XRM1 to XRM3 went from vdd to filt, so that each device
+sees the gate-source voltage of XF with its channel near buf. In weak
+inversion its conductance is then the current of XF, scaled by the ratio of
+the two devices' W/L, over UT, and the filter speeds up and slows down with
+the mode and the temperature as the loop does. The table below compares it
+with attempt 3, the netlist as kept (``signoff sim`` of the divider bench with
+each changed netlist, not kept, for attempt 4; the divider bench at tt on
+branch oprows, commit 45fe7ed, and make crossings on commit 3c5eeff at ff_cold
+and ss_hot, which are the fast and slow corners at 0 C and 70 C, for
+attempt 3).
+
+==========================================  ===========  ===========  ===========
+Figure                                      Attempt 3    W/L 10       W/L 20
+==========================================  ===========  ===========  ===========
+divider_ripple, tt, %                       3.82         2.43         4.46
+divider_settle_test, tt, us                 14.5         2.19         2.19
+divider_settle_normal, tt, us               18.3         24.8         24.1
+divider_normal, tt, %                       +1.17        +4.85        +4.40
+ripple, tt at 0 C, %                        4.79         3.53         5.93
+settle_normal, tt at 0 C and 70 C, us       26.6, 20.8   23.4, 29.8   23.5, 28.9
+divider_ripple_crossing, fast at 0 C, %     6.85         6.40         (not run)
+settle_test_crossing, slow at 70 C, us      20.6         2.64         (not run)
+settle_normal_crossing, fast at 0 C, us     26.6         19.2         (not run)
+settle_normal_crossing, slow at 70 C, us    25.5         36.4         (not run)
+==========================================  ===========  ===========  ===========
+
+The W/L 10 devices are 5 um by 0.5 um. With 1 um by 1 um devices the
+normal-mode tail stayed at 113 nA, 2788% high, and settled only after 205 us
+(``signoff sim`` at tt, not kept). Test-mode settling became fast, since the
+filter runs 16 times faster in test mode, and the ripple spread over
+temperature shrank. The normal-mode settling stayed near 24 us at tt for
+either size, so the small-signal resistance no longer sets it. The likely
+cause, not confirmed by a run, is the fall from the 1 uA reset tail: the
+mirror gates start about 190 mV above their normal-mode level, and a device
+whose channel sits that far above buf conducts some hundred times less than
+at rest. The change loses divider_settle_normal at tt and was not kept.
+
 5 Gain loss of 2.6 to 3.0% at full swing
 ----------------------------------------
 
@@ -363,3 +401,60 @@ ringing state rather than at rest: at tt the input pair's two currents
 summed 0.25 uA short of the 92.86 uA tail, and with gear the 20 kHz gain read
 48.229 dB against 48.214 dB (scratch runs of the model's decks at tt). The
 ac bench now uses gear and 1 pS as well.
+
+10 Operating points pulled by the node shunts
+---------------------------------------------
+
+The ac, loop, psrr, noise and swing benches now run 30 us of transient from
+their operating point, without uic, and print how far the outputs lie from
+vcm at its start and how fast the servo outputs move from 10 us to 30 us.
+The first of these runs read the outputs of the ac bench 8.63 mV below vcm
+at tt, with the servo outputs still (``signoff sim`` of the ac bench at tt on
+branch oprows, a working copy before commit 460ca12). That operating point was at rest, but
+it was not the circuit's own. Scratch operating points of the same deck gave
+8.63, 2.14 and 1.50 mV with 1, 0.1 and 0.01 pS from each node to ground, and
+1.42 mV with none. The tester reads 1.53 mV at its pre-check in test mode
+(section 4). The node that carries the leak was not traced.
+
+The ac, loop and psrr benches now use 0.1 pS (rshunt=1e13). The loop bench
+still solves at tt and ss at 3.6 V, where section 9 needed the shunt, and all
+30 psrr runs solved (``signoff sim`` of the loop and psrr benches at every
+corner on branch oprows, commit 45fe7ed). At tt the ac bench's 20 kHz gain
+moved from 48.240 to 48.230 dB, its high-pass corner from 1649 to 1678 Hz and
+its passband peak from 0.00001 to 0.0013 dB.
+
+A pseudo-transient cut short must fail the benches, not only their
+small-signal figures. A scratch copy of the ac deck with the pseudo-transient
+cut to 10 us read -56 dB, with the outputs 1142 mV from vcm and the servo
+outputs moving at 3.3 V/s. Cut to 7.9 ms it read 48.23 dB, 237 kHz and a
+0.00065 dB peak, all within their rows, with the outputs 4.42 mV from vcm and
+the servo outputs moving at 1.44 V/s, which only the drift row catches
+(``signoff sim`` of both copies at tt through a trial configuration, with the
+rows of the ac bench copied). At 7.7 ms the outputs were 22 mV from vcm and
+the gain 48.27 dB (scratch run of the deck at tt).
+
+The table below gives the new figures at each corner (``signoff sim`` of each
+bench at every corner on branch oprows, commit 45fe7ed). The psrr figures are
+the range over ten mismatch samples, at -25 mV of input offset, and the loop
+figures the worse of normal and reset mode.
+
+======================================  ==============  ==============  ==============
+Figure                                  tt              slow            fast
+======================================  ==============  ==============  ==============
+ac out_vcm_mv, mV                       2.14            1.65            3.09
+ac servo_drift_v_per_s, V/s             1.2e-4          4.9e-6          1.6e-5
+loop out_vcm_mv, mV                     2.38            1.91            3.09
+loop servo_drift_v_per_s, V/s           9.0e-5          2.7e-5          6.2e-5
+loop at 3.6 V, out_vcm_mv, mV           2.81            2.63            (no row)
+loop at 3.6 V, drift, V/s               1.0e-4          8.2e-5          (no row)
+psrr out_vcm_mv, mV                     1.60 to 8.06    1.11 to 7.67    1.01 to 8.89
+psrr servo_drift_v_per_s, V/s           3.8e-5, 1.3e-4  1.8e-5, 1.1e-4  1.5e-5, 1.4e-4
+noise out_vcm_mv, mV                    1.42            1.14            2.16
+noise servo_drift_v_per_s, V/s          4.9e-3          2.4e-2          7.2e-3
+swing out_vcm_mv, mV                    1.49            1.09            2.15
+swing servo_drift_v_per_s, V/s          4.8e-2          1.1e-4          2.2e-2
+======================================  ==============  ==============  ==============
+
+The noise and swing benches integrate with the trapezoidal rule, and their
+drift is a hundred times that of the benches with gear, still 20 times below
+the 1 V/s row.
