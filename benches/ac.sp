@@ -24,8 +24,9 @@ set num_threads=1
 * left the slow corner railed. A 100 ms pseudo-transient lets them settle.
 * With trap the pseudo-transient ends in a ringing state: at tt the pair's
 * two currents summed 0.25 uA short of the tail. Gear ends at rest, as in the
-* loop and psrr benches (Design failures, section 9).
-option method=gear rshunt=1e12
+* loop and psrr benches (Design failures, section 9). The node shunts are
+* 0.1 pS, since 1 pS held the outputs 8.6 mV below vcm at tt (Design failures, section 11).
+option method=gear rshunt=1e13
 optran 0 0 0 10u 100m 0
 
 ac dec 40 10 10meg
@@ -43,5 +44,28 @@ print peak_db
 set wr_singlescale
 set wr_vecnames
 wrdata ac_response.dat vd
+
+* ---- operating point against rest ----------------------------------------------
+* A pseudo-transient cut short leaves the servos slewing, and the figures above
+* can still look plausible. A 30 us transient from the same operating point,
+* without uic, gives the outputs against vcm at its start and the drift of the
+* servo outputs. The drift is read from 10 us on, after the servo's own inner
+* poles near 55 kHz have settled the step of a few microvolts that the first
+* time points make. meas keeps seven digits, so it reads the movement from the
+* start rather than the voltage itself.
+save outp outn vcm ctlp ctln
+option noinit
+tran 0.5u 30u 0 0.5u
+let ctlp_moved = v(ctlp) - v(ctlp)[0]
+let ctln_moved = v(ctln) - v(ctln)[0]
+meas tran ctlp_moved_10us_v find ctlp_moved at=10u
+meas tran ctlp_moved_30us_v find ctlp_moved at=30u
+meas tran ctln_moved_10us_v find ctln_moved at=10u
+meas tran ctln_moved_30us_v find ctln_moved at=30u
+let out_vcm_v = max(abs(v(outp)[0] - v(vcm)[0]), abs(v(outn)[0] - v(vcm)[0]))
+let drift_v = max(abs(ctlp_moved_30us_v - ctlp_moved_10us_v), abs(ctln_moved_30us_v - ctln_moved_10us_v))
+let out_vcm_mv = 1000 * out_vcm_v
+let servo_drift_v_per_s = drift_v / 20u
+print out_vcm_mv servo_drift_v_per_s
 .endc
 .end

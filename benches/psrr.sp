@@ -22,8 +22,9 @@ set num_threads=1
 * The servo nodes need a long pseudo-transient for their operating point.
 * As in the loop bench: with trap the pseudo-transient ended in NaN at every
 * node in one mismatch sample at tt on the extracted core (a signoff run of
-* the work tree). Gear and 1 pS from each node to ground carry it through.
-option method=gear rshunt=1e12
+* the work tree). Gear and a shunt from each node to ground carry it through,
+* at 0.1 pS as in the loop bench.
+option method=gear rshunt=1e13
 optran 0 0 0 10u 100m 0
 
 * ---- rejection at each corrected input offset --------------------------------
@@ -56,5 +57,24 @@ let psrr_n25mv_db = db($gain_2 / $supply_2)
 let gain_10k_db   = db($gain_0)
 let psrr_db = min(psrr_0mv_db, min(psrr_p25mv_db, psrr_n25mv_db))
 print gain_10k_db psrr_0mv_db psrr_p25mv_db psrr_n25mv_db psrr_db
+
+* ---- operating point against rest ----------------------------------------------
+* As in the ac bench: a 30 us transient from the operating point, without uic.
+* It runs at the last offset, -25 mV, one of the two that load the injectors
+* unequally.
+save outp outn vcm ctlp ctln
+option noinit
+tran 0.5u 30u 0 0.5u
+let ctlp_moved = v(ctlp) - v(ctlp)[0]
+let ctln_moved = v(ctln) - v(ctln)[0]
+meas tran ctlp_moved_10us_v find ctlp_moved at=10u
+meas tran ctlp_moved_30us_v find ctlp_moved at=30u
+meas tran ctln_moved_10us_v find ctln_moved at=10u
+meas tran ctln_moved_30us_v find ctln_moved at=30u
+let out_vcm_v = max(abs(v(outp)[0] - v(vcm)[0]), abs(v(outn)[0] - v(vcm)[0]))
+let drift_v = max(abs(ctlp_moved_30us_v - ctlp_moved_10us_v), abs(ctln_moved_30us_v - ctln_moved_10us_v))
+let out_vcm_mv = 1000 * out_vcm_v
+let servo_drift_v_per_s = drift_v / 20u
+print out_vcm_mv servo_drift_v_per_s
 .endc
 .end
