@@ -208,7 +208,7 @@ and ss_hot, which are the fast and slow corners at 0 C and 70 C, for
 attempt 3).
 
 ==========================================  ===========  ===========  ===========
-Figure                                      Attempt 3    W/L 10       W/L 20
+Figure                                      Attempt 3    4, W/L 10    4, W/L 20
 ==========================================  ===========  ===========  ===========
 divider_ripple, tt, %                       3.82         2.43         4.46
 divider_settle_test, tt, us                 14.5         2.19         2.19
@@ -232,6 +232,48 @@ cause, not confirmed by a run, is the fall from the 1 uA reset tail: the
 mirror gates start about 190 mV above their normal-mode level, and a device
 whose channel sits that far above buf conducts some hundred times less than
 at rest. The change loses divider_settle_normal at tt and was not kept.
+
+No fix was found, and the rows divider_ripple_crossing,
+divider_settle_test_crossing and divider_settle_normal_crossing are recorded
+as out of reach, each with the records of the four attempts (Divider
+settling, attempts 1 to 4). The
+misses were weighed against the specification's rows that the tails feed:
+the spur at the pulse rate, the high-pass corner and the test-mode offset.
+The table below gives them at the two crossings, fast at 0 C (ff, 3.6 V, bcs)
+and slow at 70 C (ss, 3.0 V, wcs), with the netlist as kept. The tester ran
+without mismatch (``signoff sim`` of the tester with --samples 0, and of the
+model bench, on branch oprows, commit 45fe7ed; the ac bench from make
+crossings on commit cf96839 at ff_cold and ss_hot, the same two crossings).
+
+==========================================  ==============  ==============  ===========
+Figure                                      Fast at 0 C     Slow at 70 C    Limit
+==========================================  ==============  ==============  ===========
+Tail ripple, normal mode (divider)          6.85%           1.78%           5%
+Tail settling, test mode (divider)          10.5 us         20.6 us         20 us
+Tail settling, normal mode (divider)        26.6 us         25.5 us         20 us
+Spur at the pulse rate (tester)             0.017 uV        0.016 uV        100 uV
+Test-mode output offset (tester)            0.0025 mV       0.0018 mV       25 mV
+Pre-check, outputs from vcm (tester)        2.36 mV         1.76 mV         5 mV
+Gain at 20 kHz (tester)                     47.83 dB        47.87 dB        44 dB
+High-pass corner (model)                    2081 Hz         1281 Hz         400 to 2500
+High-pass corner (ac, ideal 3.9 nA tails)   2102 Hz         1289 Hz         (none)
+Test-mode settling to 25 mV (model)         210 us          268 us          (none)
+==========================================  ==============  ==============  ===========
+
+The divider figures are those of attempt 3 above. None of the specification's
+rows is lost at either crossing. The ripple is common to both tails, so
+without mismatch the halves cancel it and the spur reads 17 nV. With mismatch
+the spur should grow in proportion to the ripple, by a factor of 1.37 over a
+tail at the 5% row. In the tester, test mode starts at reset release and the
+pre-check reads the outputs 100 us later, so a test-mode tail that settles in
+20.6 us costs nothing there. The offset is read 500 us after its step, and
+the model gives 268 us to fall within 25 mV. Normal mode follows test mode
+50 us before the gain window, and the gain reads 47.8 dB at both crossings.
+In use, the late normal-mode settling lengthens start-up: after reset release
+the tail, and the high-pass corner with it, stays outside 10% of its final
+value for up to 26.6 us rather than 20 us. The high-pass corner is read from
+the settled tail, 2081 Hz against 2500 Hz at the fast crossing, so what the
+misses take is margin rather than a row.
 
 5 Gain loss of 2.6 to 3.0% at full swing
 ----------------------------------------
@@ -458,3 +500,5 @@ swing servo_drift_v_per_s, V/s          4.8e-2          1.1e-4          2.2e-2
 The noise and swing benches integrate with the trapezoidal rule, and their
 drift is a hundred times that of the benches with gear, still 20 times below
 the 1 V/s row.
+At the seven crossings of Crossings of the ranges the ac and loop benches
+read at most 3.09 mV and 1.5e-4 V/s (make crossings on commit cf96839).
