@@ -29,9 +29,11 @@ ALOG   [clk rst_n test]  [pulse_d]  pc_pulse_model
 .model pc_pulse_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pc_pulse.vvp"]
 
 * ---- logic pulse onto vdd_logic ------------------------------------------------
-ADAC   [pulse_d]  [pulse_l]  bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2}
-+                            t_rise=100p t_fall=100p)
+* A one-way bidi bridge posts breakpoints at both ends of its edge, as in the
+* whole-circuit benches (Design failures, section 3).
+ADAC   [pulse_l]  [pulse_d]  bridge_out
+.model bridge_out bidi_bridge(direction=0 out_low=0 out_high={vdd_logic}
++                             t_rise=100p t_fall=100p)
 XBUF   in   pulse_l  vdd_buf  vss  sg13g2_buf_2
 
 * ---- device under test ---------------------------------------------------------
@@ -53,7 +55,8 @@ option method=gear reltol=1e-4
 save phi phib pulse_l vdd#branch
 
 * Keep the step at 1 ns or less. With 2 ns or more the first edge out of the dac
-* bridge stops the run (timestep too small in pc_lshift) at reltol 1e-4.
+* bridge that the bench used before stopped the run (timestep too small in
+* pc_lshift) at reltol 1e-4.
 tran 10n 19.8u 0 1n
 
 * ---- reset ---------------------------------------------------------------------

@@ -38,7 +38,7 @@ set num_threads=1
 * which doubles the run for no change in the figures. Gear damps the ringing of
 * trap on the internal gate nodes of the kit buffer and the level shifter, and
 * 1 pS from each node to ground goes with it, as in the loop bench.
-option method=gear xtrtol=7 rshunt=1e12
+option method=gear xtrtol=7 rshunt=1e13
 save outp outn xtop.vcm inp inn vdd vdd#branch
 
 * d_cosim can't step back. Steps above 10 ns let the analog solver retreat past

@@ -27,7 +27,7 @@ VTST   test_a    0    dc {test_level}
 set num_threads=1
 
 * As in the tester (Design failures, section 3).
-option method=gear xtrtol=7 rshunt=1e12
+option method=gear xtrtol=7 rshunt=1e13
 save outp outn xtop.vcm inp inn vdd#branch
 
 * d_cosim can't step back. Steps above 10 ns let the analog solver retreat past
