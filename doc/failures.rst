@@ -363,3 +363,33 @@ ringing state rather than at rest: at tt the input pair's two currents
 summed 0.25 uA short of the 92.86 uA tail, and with gear the 20 kHz gain read
 48.229 dB against 48.214 dB (scratch runs of the model's decks at tt). The
 ac bench now uses gear and 1 pS as well.
+
+10 Start-up from a railed servo integrator
+------------------------------------------
+
+The start-up bench first held only the injector gates at a rail through the
+supply ramp. The 20 pF Cc, which holds the integrator's state, was left
+uncharged, so each servo output jumped back near its working point within a
+microsecond of release, and the runs from either rail agreed within 1 us
+(66.2 and 65.9 us at slow). The bench now holds both plates of each Cc through
+the ramp: the gate at a rail and the plate z, which Rz joins to the
+second-stage input, either at its working point (railed) or at the opposite
+rail (saturated, the largest charge). The working point of z is read from a
+first run in which nothing is held. On the design of commit 2861ebb the
+outputs settled within 5 mV of vcm only after the times below, counted from
+power-up (``signoff sim`` of the startup bench at each corner on commit
+f641463).
+
+=====================================  ========  ========  ========
+State at release                       tt        slow      fast
+=====================================  ========  ========  ========
+railed low, us                         188.2     182.3     190.2
+railed high, us                        109.9     135.4     86.6
+saturated low, us                      243.3     250.7     232.3
+saturated high, us                     317.6     331.8     300.8
+=====================================  ========  ========  ========
+
+Each is past the 150 us of row startup and of the minimum reset. In reset a
+servo's first stage hands at most a quarter of its 1 uA tail to the second
+stage, so the integrator slews at about 12.5 V/ms, and a charge of up to
+vdd on Cc takes 200 to 300 us to undo.
