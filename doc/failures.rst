@@ -371,7 +371,8 @@ The start-up bench first held only the injector gates at a rail through the
 supply ramp. The 20 pF Cc, which holds the integrator's state, was left
 uncharged, so each servo output jumped back near its working point within a
 microsecond of release, and the runs from either rail agreed within 1 us
-(66.2 and 65.9 us at slow). The bench now holds both plates of each Cc through
+(66.2 and 65.9 us at slow in a scratch run with the plates left free, and
+66.3 us at worst in the CI run of commit 5e7ec75). The bench now holds both plates of each Cc through
 the ramp: the gate at a rail and the plate z, which Rz joins to the
 second-stage input, either at its working point (railed) or at the opposite
 rail (saturated, the largest charge). The working point of z is read from a
