@@ -24,7 +24,7 @@ RSP    sp    inp     1k
 RSN    sn    inn     1k
 
 XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
-+      itail1 itail2 vdd vss  pc_core
++      itail1 itail2 vdd vdd vss  pc_core
 
 .csparam t_start={t_start} t_stop={t_start+t_length} t_end={t_end} band={band}
 .csparam t_base={t_start-50u}

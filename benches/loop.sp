@@ -12,7 +12,7 @@ RSN    cm    inn     1k
 
 * ---- device under test, loops broken at the injector gates ---------------------
 XCORE  inp inn outp outn gatep gaten servop servon vcm vcasn vcasp vbp vtail vbn
-+      itail1 itail2 vdd vss  pc_core
++      itail1 itail2 vdd vdd vss  pc_core
 
 * One-sided injection excites both modes. The halves are symmetric, so the
 * differential and common-mode returns separate into sums and differences.

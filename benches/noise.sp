@@ -14,7 +14,7 @@ RSN    sn    inn     1k
 
 * ---- device under test, loops closed -------------------------------------------
 XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
-+      itail1 itail2 vdd vss  pc_core
++      itail1 itail2 vdd vdd vss  pc_core
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ RSN    sn    inn     1k
 
 * ---- device under test, loops closed -------------------------------------------
 XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
-+      itail1 itail2 vdd vss  pc_core
++      itail1 itail2 vdd vdd vss  pc_core
 
 .csparam f_tone={f_tone} offset={offset}
 .csparam t_stop={cycles/f_tone} t_last={(cycles-1)/f_tone} t_max={0.005/f_tone}

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * pc_servo.spice           nanoamp servo integrator for one output
 * ------------------------------------------------------------------------------
-.subckt pc_servo in ref out itail vbn vdd vss
+.subckt pc_servo in ref out itail vbn holdb vdd vss
 
 * ---- input pair ----------------------------------------------------------------
 XMA    da    in     itail vss   sg13_hv_nmos  w=20u  l=5u  ng=2       $ weak inversion at 2 nA, 100 um2 for offset
@@ -28,4 +28,12 @@ XMN2   out   vbn    vss   vss   sg13_hv_nmos  w=4u   l=2u  ng=2       $ 2 units 
 * the tail current, so a longer Rz costs reset-mode phase margin.
 XCC    out   z      cap_cmim  w=115u  l=116u                       $ 20 pF
 XRZ    z     x      vss   rppd  w=1u  l=1000u  b=0                 $ 260 kOhm, 1000 squares
+
+* ---- integrator preset ---------------------------------------------------------
+* Early in reset holdb closes XMS, which joins out to x and empties Cc through
+* Rz. A railed or saturated integrator then starts from no charge and slews
+* only the working charge of about 0.35 V once the window ends. The switch
+* opens long before release, so it leaves no residual, and it is off in test
+* and normal mode.
+XMS    out   holdb  x     vdd   sg13_hv_pmos  w=3.75u  l=1u  ng=1   $ 7 kOhm at ss, 0 C, under 3% of Rz
 .ends pc_servo

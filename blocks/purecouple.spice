@@ -5,14 +5,16 @@
 
 XBIAS  iref vcm vcasn vcasp vbp vtail vbn icopy vdd vss                     pc_bias
 XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
-+      itail1 itail2 vdd vss                                          pc_core
++      itail1 itail2 holdb vdd vss                                    pc_core
 XDIV   icopy phi phib itail1 itail2 vdd vss                                   pc_divider
 XLS    pulse phi phib vdd_logic vdd vss                                       pc_lshift
+XRST   phib vbp holdb vdd vss                                                 pc_reset
 
 * ---- wire load estimates -------------------------------------------------------
 CWI    icopy  vss  20f
 CWT1   itail1 vss  30f
 CWT2   itail2 vss  30f
 CWPH   phi    vss  15f
-CWPB   phib   vss  15f
+CWPB   phib   vss  20f
+CWH    holdb  vss  30f
 .ends purecouple

@@ -30,6 +30,7 @@ SERVO = {
     "quart":  dict(w=4,   l=5,   ng=1),    # XMNX
     "driver": dict(w=10,  l=1,   ng=2),    # XMP2
     "bias":   dict(w=4,   l=2,   ng=2),    # XMN2
+    "preset": dict(w=3.75, l=1,  ng=1),    # XMS
     "cc":     dict(w=115, l=116),          # XCC, cap_cmim
     "rz":     dict(w=1,   l=1000),         # XRZ, rppd
 }
@@ -318,7 +319,7 @@ class Row(Tracks):
 COLUMN = {"tail": 0.0, "out": 4.0, "drain": 8.0, "low": 20.0, "gate": 26.0,
           "vtail": 40.0, "source": 46.0, "vss": 56.0, "vdd": 62.0}
 TIES   = 57.0                                        # half length of the tail's ties
-BUS    = ("vdd", "vss", "vbn", "vcm", "outp", "outn")  # Metal2 across the whole core
+BUS    = ("vdd", "vss", "vbn", "vcm", "outp", "outn", "holdb")  # Metal2 across the whole core
 
 
 def gain_stage(d):
@@ -507,8 +508,9 @@ def shunt(d, x0, y0):
 # outp copy is mirrored. The riser columns fall inside the devices they serve,
 # so a change of MOS sizes needs a look at them; Rz and Cc follow SERVO.
 
-RISERS = {"in": 2.0, "y": 5.5, "da": 7.5, "ref": 9.5, "vbn": 13.0,
-          "db": 17.0, "x": 22.0, "out": 24.0, "vdd": 27.0, "vss": 28.5}
+RISERS = {"in": 2.0, "y": 5.5, "da": 7.5, "ref": 9.5, "vbn": 13.0, "db": 17.0,
+          "holdb": 20.5, "x": 22.0, "out": 24.0, "vdd": 27.0, "vss": 28.5}
+PRESET = 18.0     # x of the preset switch, right of the first mirror's well tie
 BLOCK  = 31.0     # width of the device rows
 MIM    = 5625     # largest MIM the kit allows, um2 (MIM.g)
 
@@ -523,6 +525,7 @@ def servo():
     mirror, divide = mos("p", **SERVO["mirror"]), mos("p", **SERVO["divide"])
     copy, part = mos("p", **SERVO["copy"]), mos("p", **SERVO["part"])
     driver = mos("p", **SERVO["driver"])
+    preset = mos("p", **SERVO["preset"])
 
     # ---- nmos rows
     ties = [0.0]
@@ -546,7 +549,8 @@ def servo():
         d.strip(0.0, BLOCK, y)
 
     # ---- pmos rows, one well at vdd
-    mirrors = [Row(d, ties[-1] + 1.0, mirror.height, [("da/g",)], [("vdd",), ("da",)])]
+    mirrors = [Row(d, ties[-1] + 1.0, mirror.height, [("da/g", "holdb")],
+                   [("vdd",), ("da", "x"), ("out",)])]
     mirrors.append(Row(d, mirrors[0].top + PITCH, divide.height, [("db/g",)],
                        [("vdd",), ("db",)]))
     copies = Row(d, mirrors[1].top + PITCH, max(copy.height, driver.height),
@@ -555,6 +559,7 @@ def servo():
         row.ntap(GAP, "vdd")
         row.mos(device, 3.0, net + "/g", "vdd", net)
         row.ntap(4.0 + device.width, "vdd")
+    mirrors[0].mos(preset, PRESET, "holdb", "out", "x")
     copies.ntap(GAP, "vdd")
     x = 3.0
     for device, gate, drain in ((copy, "da/g", "y"), (part, "db/g", "x"), (driver, "x/g", "out")):
@@ -606,8 +611,8 @@ def servo():
     d.riser(RISERS["y"], (sinks, "y/g"), (sinks, "y"), (copies, "y"))
     d.riser(RISERS["da"], (pair, "da"), (mirrors[0], "da/g"), (mirrors[0], "da"), (copies, "da/g"))
     d.riser(RISERS["db"], (pair, "db"), (mirrors[1], "db/g"), (mirrors[1], "db"), (copies, "db/g"))
-    d.riser(RISERS["x"], (sinks, "x"), (copies, "x/g"), (copies, "x"))
-    d.riser(RISERS["out"], (output, "out"), (copies, "out"))
+    d.riser(RISERS["x"], (sinks, "x"), (mirrors[0], "x"), (copies, "x/g"), (copies, "x"))
+    d.riser(RISERS["out"], (output, "out"), (mirrors[0], "out"), (copies, "out"))
     d.riser(RISERS["vdd"], *[(row, "vdd") for row in mirrors + [copies]])
     for y in ties:
         d.stack(RISERS["vss"], y)
@@ -616,6 +621,7 @@ def servo():
     entries = [("in", RISERS["in"], pair.at("in", RISERS["in"])),
                ("ref", RISERS["ref"], pair.at("ref", RISERS["ref"])),
                ("vbn", RISERS["vbn"], output.at("vbn", RISERS["vbn"])),
+               ("holdb", RISERS["holdb"], mirrors[0].at("holdb", RISERS["holdb"])),
                ("vdd", RISERS["vdd"], copies.level["vdd"]),
                ("vss", RISERS["vss"], ties[-1])]
     ports = {"out": (RISERS["out"], copies.level["out"]), "itail": (1.5, pair.level["itail"])}

@@ -42,7 +42,7 @@ ITEST  vss   outp    dc 0 ac 0
 
 * ---- core, each loop closed through a 0 V break --------------------------------
 XCORE  inp inn outp outn gatep gaten servop servon vcm vcasn vcasp vbp vtail vbn
-+      itail1 itail2 vdd vss  pc_core
++      itail1 itail2 vdd vdd vss  pc_core
 VBRKP  gatep servop  dc 0 ac 0
 VBRKN  gaten servon  dc 0 ac 0 180
 

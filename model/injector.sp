@@ -35,7 +35,7 @@ VHOLDP outp  0       @OUTP@
 VHOLDN outn  0       @OUTN@
 VGATE  gate  0       @GATE@
 XCORE  inp inn outp outn gate gate servop servon vcm vcasn vcasp vbp vtail vbn
-+      itail1 itail2 vdd vss  pc_core
++      itail1 itail2 vdd vdd vss  pc_core
 
 .control
 set num_threads=1

@@ -10,17 +10,18 @@ XI   out   ctl   s     s     sg13_hv_pmos  w=1u  l=1u  ng=1
 XR   vdd   s     vss   rppd  w=1u  l=10u  b=0
 .ends half
 
-.subckt servo in ref out itail vdd vss
+.subckt servo in ref out itail holdb vdd vss
 XA   da    in    itail vss   sg13_hv_nmos  w=1u  l=1u  ng=1
 XB   db    ref   itail vss   sg13_hv_nmos  w=1u  l=1u  ng=1
 XC1  out   z     cap_cmim  w=10u  l=10u
 XC2  out   z     cap_cmim  w=10u  l=10u
+XS   out   holdb x     vdd   sg13_hv_pmos  w=1u  l=1u  ng=1
 .ends servo
 
 .subckt pc_core inp inn outp outn ctlp ctln servop servon vcm vcasn vcasp vbp
-+               vtail vbn itail1 itail2 vdd vss
++               vtail vbn itail1 itail2 holdb vdd vss
 XHP  inp  outn  ctln  vbp  vdd  vss  half
 XHN  inn  outp  ctlp  vbp  vdd  vss  half
-XSP  outp vcm   servop itail1 vdd vss  servo
-XSN  outn vcm   servon itail2 vdd vss  servo
+XSP  outp vcm   servop itail1 holdb vdd vss  servo
+XSN  outn vcm   servon itail2 holdb vdd vss  servo
 .ends pc_core
