@@ -1,26 +1,31 @@
 * ------------------------------------------------------------------------------
 * pc_reset.spice           reset detector and integrator preset window
 * ------------------------------------------------------------------------------
-.subckt pc_reset phib vbp holdb vdd vss
+.subckt pc_reset phi phib vbp holdb vdd vss
 
 * ---- detect timer --------------------------------------------------------------
-* Each timer charges its node from a copy of the 1 uA load bias while phi is
-* high and is emptied while phi is low. A 20 ns test-mode pulse lifts the
-* detect node by about 10 mV, so only reset carries it past the inverter.
-XPA    na    vbp    vdd   vdd   sg13_hv_pmos  w=1u   l=2u    ng=1     $ 0.1 uA, a tenth of a 10u/2u load finger
+* Each timer's current source runs all the time and is steered into its
+* node while phi is high and to vss while it is low, so its drain stays near
+* one threshold above vss in test and normal mode. A source switched off and
+* on would swing its drain by vdd at every pulse and kick vbp, the gain
+* stage's load bias. A 20 ns test-mode pulse lifts the detect node by about
+* 10 mV, so only reset carries it past the inverter.
+XPA    na    vbp    vdd   vdd   sg13_hv_pmos  w=1u   l=10u   ng=1     $ 20 nA, 1/50 of a 10u/2u load finger
 XSA    fa    phib   na    vdd   sg13_hv_pmos  w=1u   l=0.4u  ng=1
-XRA    fa    phib   vss   vss   sg13_hv_nmos  w=1u   l=0.45u ng=1     $ empties 0.2 pF in a few ns
-XCA    fa    vss    cap_cmim  w=11.5u  l=11.5u                        $ 0.2 pF, about 3 us to vdd/2
+XDA    vss   phi    na    vdd   sg13_hv_pmos  w=1u   l=0.4u  ng=1
+XRA    fa    phib   vss   vss   sg13_hv_nmos  w=1u   l=0.45u ng=1     $ empties fa within the pulse gap
+XCA    fa    vss    cap_cmim  w=5.2u  l=5.2u                          $ 40 fF, about 3 us to vdd/2
 
 * ---- window timer --------------------------------------------------------------
 * The window closes about 35 us after the pulse goes high, so the servos
 * have 100 us of their own reset loop left before the 150 us release.
 * The slower discharge of fb keeps holdb high at reset release, when both
 * timers empty at once.
-XPB    nb    vbp    vdd   vdd   sg13_hv_pmos  w=1u   l=4u    ng=1     $ 0.05 uA
+XPB    nb    vbp    vdd   vdd   sg13_hv_pmos  w=1u   l=20u   ng=1     $ 10 nA
 XSB    fb    phib   nb    vdd   sg13_hv_pmos  w=1u   l=0.4u  ng=1
-XRB    fb    phib   vss   vss   sg13_hv_nmos  w=1u   l=2u    ng=1     $ 1.2 pF emptied in tens of ns
-XCB    fb    vss    cap_cmim  w=28.6u  l=28.6u                        $ 1.2 pF, about 35 us to vdd/2
+XDB    vss   phi    nb    vdd   sg13_hv_pmos  w=1u   l=0.4u  ng=1
+XRB    fb    phib   vss   vss   sg13_hv_nmos  w=1u   l=2u    ng=1     $ slower than XRA
+XCB    fb    vss    cap_cmim  w=12.5u  l=12.5u                        $ 0.23 pF, about 35 us to vdd/2
 
 * ---- window logic --------------------------------------------------------------
 * holdb is low from the detect time until the window time.

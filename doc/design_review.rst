@@ -12,7 +12,12 @@ specification, gave three more cases, R1 to R3, which were then checked
 against the first benches. The first CI runs of the whole circuit were then
 read as a review, with one fresh reviewer reading the revised plan, which gave
 DR8 to DR14. The divider's gate follower, a change of its topology, was read
-by one more fresh reviewer, who gave D1 to D4. The table gives each failing case, its severity,
+by one more fresh reviewer, who gave D1 to D4. A reset-mode leak across each
+servo's Miller capacitor, proposed so that a railed integrator recovers
+within the reset time, was read against the specification by another fresh
+reviewer, who gave DR18 to DR23. The leak was not built, and the windowed
+preset that the same review recommended was built in its place (Design
+failures, section 10). The table gives each failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Runs are
 ``signoff sim`` of the schematic at the corner named, or the whole
 ``signoff run`` where the column says CI.
@@ -206,3 +211,76 @@ the fix or the reason for none, and the test or run that covers it. Runs are
        temperature or supply reaches, and make crossings for the rest.
      - rows divider_ripple_crossing, divider_settle_test_crossing and
        divider_settle_normal_crossing (CI); Crossings of the ranges.
+   * - DR18
+     - A leak resistor across Cc and Rz rests at zero charge, but the
+       integrator's working charge is -0.31 to -0.35 V, the Rdeg drop of
+       the injector's standing current. The first stage, with at most
+       250 nA, must drive that voltage through the leak, so below about
+       1.3 MOhm the reset loop collapses. At W/L 1/50 (0.82 to 1.76 MOhm)
+       the outputs sat 0.93 V below vcm in reset at tt, the test-mode
+       pre-check read 29.4 mV and the reset loop had no crossover at slow
+       or fast (the reviewer's scratch runs of the core with the leak).
+     - fatal
+     - No leak. pc_reset closes a preset switch XMS from out to x in each
+       servo only from about 3 us to 35 us after the pulse goes high, and
+       the servo slews its working charge itself once the switch opens.
+     - startup bench, which prints the working charge of Cc at each corner
+       (-0.353 V at slow, -0.334 V at tt, -0.314 V at fast); row startup at
+       every corner.
+   * - DR19
+     - Where the loop holds with a leak (W/L 1/100), it leaves a
+       common-mode residual of 46 mV (slow), 69 mV (tt) and 89 mV (fast) in
+       reset with no input offset, so row startup never reaches 5 mV. A
+       5 mV residual needs about 29 MOhm, and recovery from saturation then
+       takes about 190 us (hand estimate).
+     - fatal for row startup
+     - The preset window leaves no residual, since the switch opens more
+       than 100 us before release.
+     - startup bench from railed and saturated integrators at every corner,
+       row startup (CI).
+   * - DR20
+     - With the leak's residual, normal mode starts up to 0.47 V off vcm
+       after release (fast) and comes within 5 mV only 446 us later, which
+       leaves the whole bench's check at 790 us little margin for offset
+       and mismatch.
+     - serious
+     - As DR19. The outputs reach vcm in reset before release, as before.
+     - rows precheck and function in the tester at every corner (CI).
+   * - DR21
+     - phi through an RC low-pass and two inverters is high in reset, so
+       the proposed PMOS would be off in reset and on in test and normal
+       mode, where the servo loses its DC gain and test_offset, function and
+       hp_corner fail.
+     - serious
+     - holdb is the NAND of the detect timer's output and the inverted
+       window timer's, so it is low only inside the window. Both timers
+       charge only while phib is low.
+     - reset bench, row reset_preset_off (holdb at least 95% of vdd through
+       test and normal mode, release edges included) at every corner;
+       planted fault reset_gate_from_detect_node (CI).
+   * - DR22
+     - An RC detector with a PMOS resistor into 1 pF averages 1.67 to
+       2.04 V in test mode, above vdd/2 at every corner and end of the
+       ranges, so test mode reads as reset. With an NMOS resistor reset
+       reaches only 1.83 V at ss, 0 C and 3.0 V.
+     - serious
+     - No resistor. Each timer is charged from a copy of the load bias vbp
+       (0.1 uA detect, 0.05 uA window) through a switch on phib and
+       emptied by an NMOS on phib. A 20 ns pulse lifts the detect node by
+       about 10 mV, and reset charges it to vdd.
+     - reset bench at every corner (slow is ss, 0 C, 3.0 V, fast is ff,
+       70 C, 3.6 V), which prints the detect node's peak in test mode; rows
+       reset_preset_off, reset_preset_window and reset_preset_close (CI).
+   * - DR23
+     - The benches must drive holdb: with one level in the loop bench, its
+       three tails would be judged with the switch in one state, and every
+       deck that places pc_core, both ports strings and the layout need the
+       port.
+     - moderate
+     - holdb is a port of pc_core, drawn as a Metal2 track of the core's bus
+       with its pin. ac, loop, psrr, noise, swing, burst and the model decks
+       tie it to vdd. The loop bench's reset pass keeps it high as well,
+       because the window closes about 35 us into reset and the reset loop
+       settles with the switch open.
+     - loop bench at every corner, rows stability and stability_reset; LVS
+       of pc_core (CI).

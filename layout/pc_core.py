@@ -30,7 +30,7 @@ SERVO = {
     "quart":  dict(w=4,   l=5,   ng=1),    # XMNX
     "driver": dict(w=10,  l=1,   ng=2),    # XMP2
     "bias":   dict(w=4,   l=2,   ng=2),    # XMN2
-    "preset": dict(w=3.75, l=1,  ng=1),    # XMS
+    "preset": dict(w=1,   l=1,   ng=1),    # XMS
     "cc":     dict(w=115, l=116),          # XCC, cap_cmim
     "rz":     dict(w=1,   l=1000),         # XRZ, rppd
 }
@@ -319,7 +319,7 @@ class Row(Tracks):
 COLUMN = {"tail": 0.0, "out": 4.0, "drain": 8.0, "low": 20.0, "gate": 26.0,
           "vtail": 40.0, "source": 46.0, "vss": 56.0, "vdd": 62.0}
 TIES   = 57.0                                        # half length of the tail's ties
-BUS    = ("vdd", "vss", "vbn", "vcm", "outp", "outn", "holdb")  # Metal2 across the whole core
+BUS    = ("vdd", "holdb", "vss", "vbn", "vcm", "outp", "outn")  # Metal2 across the whole core
 
 
 def gain_stage(d):
