@@ -319,7 +319,7 @@ class Row(Tracks):
 COLUMN = {"tail": 0.0, "out": 4.0, "drain": 8.0, "low": 20.0, "gate": 26.0,
           "vtail": 40.0, "source": 46.0, "vss": 56.0, "vdd": 62.0}
 TIES   = 57.0                                        # half length of the tail's ties
-BUS    = ("vdd", "holdb", "vss", "vbn", "vcm", "outp", "outn")  # Metal2 across the whole core
+BUS    = ("vdd", "vss", "vbn", "vcm", "outp", "outn", None, "holdb")  # Metal2 across the whole core
 
 
 def gain_stage(d):
@@ -396,7 +396,8 @@ def gain_stage(d):
     ends = {"sp": rdeg(d, -1, base), "sn": rdeg(d, 1, base)}
     taps, shunt_top = shunt(d, TIES + 19.0, 3.0)
     floor = max(base + 8.0, shunt_top) + 1.0
-    bus = Tracks(d, {net: floor + PITCH * n for n, net in enumerate(BUS)})
+    # holdb keeps a free track between it and outn
+    bus = Tracks(d, {net: floor + PITCH * n for n, net in enumerate(BUS) if net})
 
     # ---- risers
     d.riser(COLUMN["tail"], *[(row, "tail") for row in tails + [lower, upper]])
@@ -651,7 +652,7 @@ def main():
             d.label(METAL2, name, origin + side * x, y)
 
     # ---- bus
-    for net in BUS:
+    for net in filter(None, BUS):
         bus.label(net)
     bus.draw()
 
