@@ -10,7 +10,7 @@
 .param t_ramp     = 10u
 .param t_stop     = 450u
 .param t_free     = 200u
-.param t_step_max = 0.5u
+.param t_step_max = 0.25u
 .param cload      = 2p
 
 * ---- integrator state ----------------------------------------------------------
@@ -68,6 +68,10 @@ SZN    xtop.xcore.xsn_z    plate_n    hold_z  0  hold_switch
 
 .control
 set num_threads=1
+
+* With 0.5 us steps one saturated run at tt stopped with a time step too
+* small at vdd during the ramp, as the detect timer's first inverter began
+* to switch (Design failures, section 10).
 option method=gear
 save outp outn xtop.vcm xtop.ctlp xtop.ctln xtop.xcore.xsp_z xtop.xcore.xsn_z
 
