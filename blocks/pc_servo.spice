@@ -35,5 +35,5 @@ XRZ    z     x      vss   rppd  w=1u  l=1000u  b=0                 $ 260 kOhm, 1
 * only the working charge of about 0.35 V once the window ends. The switch
 * opens long before release, so it leaves no residual, and it is off in test
 * and normal mode.
-XMS    out   holdb  x     vdd   sg13_hv_pmos  w=1u     l=1u  ng=1   $ 25 kOhm at ss, 0 C, a tenth of Rz, few fF at x
+XMS    out   holdb  x     vdd   sg13_hv_pmos  w=1u     l=1u  ng=1   $ 22 kOhm at ss, 0 C, under a tenth of Rz
 .ends pc_servo

@@ -222,30 +222,34 @@ the fix or the reason for none, and the test or run that covers it. Runs are
        or fast (the reviewer's scratch runs of the core with the leak).
      - fatal
      - No leak. pc_reset closes a preset switch XMS from out to x in each
-       servo only from about 3 us to 35 us after the pulse goes high, and
-       the servo slews its working charge itself once the switch opens.
+       servo only from about 4 us to 41 us after the pulse goes high, and
+       the servo slews its working charge itself once the switch opens
+       (Design failures, section 10).
      - startup bench, which prints the working charge of Cc at each corner
-       (-0.353 V at slow, -0.334 V at tt, -0.314 V at fast); row startup at
-       every corner.
+       (-0.353 V at slow, -0.334 V at tt, -0.314 V at fast in the
+       ``signoff sim`` of commit 97a3bfb); row startup at every corner (CI).
    * - DR19
      - Where the loop holds with a leak (W/L 1/100), it leaves a
        common-mode residual of 46 mV (slow), 69 mV (tt) and 89 mV (fast) in
-       reset with no input offset, so row startup never reaches 5 mV. A
-       5 mV residual needs about 29 MOhm, and recovery from saturation then
-       takes about 190 us (hand estimate).
+       reset with no input offset, so row startup never reaches 5 mV (the
+       reviewer's scratch runs). A 5 mV residual needs about 29 MOhm, and
+       recovery from saturation then takes about 190 us (hand estimate).
      - fatal for row startup
      - The preset window leaves no residual, since the switch opens more
        than 100 us before release.
      - startup bench from railed and saturated integrators at every corner,
-       row startup (CI).
+       worst 83.4 us (tt), 92.2 us (slow) and 78.8 us (fast) in the
+       ``signoff sim`` of commit 97a3bfb; row startup (CI).
    * - DR20
      - With the leak's residual, normal mode starts up to 0.47 V off vcm
        after release (fast) and comes within 5 mV only 446 us later, which
        leaves the whole bench's check at 790 us little margin for offset
-       and mismatch.
+       and mismatch (the reviewer's scratch runs).
      - serious
      - As DR19. The outputs reach vcm in reset before release, as before.
-     - rows precheck and function in the tester at every corner (CI).
+     - rows precheck and function in the tester at every corner (CI). At
+       tt the pre-check read 1.994 mV against 1.992 mV before the change
+       (``signoff sim`` on commits 9984f83 and f641463).
    * - DR21
      - phi through an RC low-pass and two inverters is high in reset, so
        the proposed PMOS would be off in reset and on in test and normal
@@ -256,20 +260,23 @@ the fix or the reason for none, and the test or run that covers it. Runs are
        window timer's, so it is low only inside the window. Both timers
        charge only while phib is low.
      - reset bench, row reset_preset_off (holdb at least 95% of vdd through
-       test and normal mode, release edges included) at every corner;
-       planted fault reset_gate_from_detect_node (CI).
+       test and normal mode, release edges included) at every corner, 98.3%
+       at worst (slow) in the ``signoff sim`` of commit 9984f83; planted
+       fault reset_gate_from_detect_node (CI).
    * - DR22
      - An RC detector with a PMOS resistor into 1 pF averages 1.67 to
        2.04 V in test mode, above vdd/2 at every corner and end of the
        ranges, so test mode reads as reset. With an NMOS resistor reset
-       reaches only 1.83 V at ss, 0 C and 3.0 V.
+       reaches only 1.83 V at ss, 0 C and 3.0 V (the reviewer's scratch
+       runs).
      - serious
      - No resistor. Each timer is charged from a copy of the load bias vbp
        (0.1 uA detect, 0.05 uA window) through a switch on phib and
        emptied by an NMOS on phib. A 20 ns pulse lifts the detect node by
-       about 10 mV, and reset charges it to vdd.
+       20 to 30 mV, and reset charges it to vdd.
      - reset bench at every corner (slow is ss, 0 C, 3.0 V, fast is ff,
-       70 C, 3.6 V), which prints the detect node's peak in test mode; rows
+       70 C, 3.6 V), which prints the detect node's peak in test mode, 0.61
+       to 0.83% of vdd in the ``signoff sim`` of commit 9984f83; rows
        reset_preset_off, reset_preset_window and reset_preset_close (CI).
    * - DR23
      - The benches must drive holdb: with one level in the loop bench, its
@@ -282,5 +289,6 @@ the fix or the reason for none, and the test or run that covers it. Runs are
        tie it to vdd. The loop bench's reset pass keeps it high as well,
        because the window closes about 35 us into reset and the reset loop
        settles with the switch open.
-     - loop bench at every corner, rows stability and stability_reset; LVS
+     - loop bench at every corner, rows stability and stability_reset, 46.47
+       degrees at worst (slow) in the ``signoff sim`` of commit 9984f83; LVS
        of pc_core (CI).

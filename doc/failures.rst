@@ -394,3 +394,99 @@ Each is past the 150 us of row startup and of the minimum reset. In reset a
 servo's first stage hands at most a quarter of its 1 uA tail to the second
 stage, so the integrator slews at about 12.5 V/ms, and a charge of up to
 vdd on Cc takes 200 to 300 us to undo.
+
+The integrators are now preset early in reset. pc_reset, a leaf block beside
+the level shifter, measures how long the pulse has been high with two
+timers, and its output holdb is low from about 4 us to about 41 us after the
+pulse goes high. While holdb is low, the PMOS switch XMS in each servo joins
+out to x, so Cc empties through Rz in a few microseconds whatever charge it
+held. When the switch opens, the integrator slews its working charge of
+-0.31 to -0.35 V (the bench's free run) at the reset-mode rate and settles
+in its own reset loop. The switch opens more than 100 us before the earliest
+release, so it leaves no residual. A leak resistor across Cc was considered
+first and not built. It rests at zero charge rather than at the working
+charge, and no value of it gives both a 5 mV residual and recovery within
+150 us (DR18 and DR19 in Design review).
+
+Each timer is a small copy of the load bias vbp, steered into a cap_cmim
+while phi is high and to vss while it is low, with an NMOS on phib emptying
+the node between pulses: 20 nA into 40 fF for detection and 10 nA into
+0.23 pF for the window. A first version switched the sources off between
+pulses. Their drains then swung by vdd at every pulse and kicked vbp, and the
+tester at tt read 2.30 mV at the pre-check against 1.99 mV, 0.091 uV of
+pulse-rate spur against 0.019 uV and 2.15 uV of test-mode offset against
+1.95 uV (``signoff sim`` of the tester at tt on commits 5055a4d and
+f641463). With vbp fed to the timers through an ideal buffer the same deck
+read 1.99 mV, 0.019 uV and 1.99 uV, while equal loads on phi and phib alone
+left 2.30 mV and 0.090 uV (scratch runs of the tester deck). The steered
+sources draw 30 nA in every mode.
+
+The holdb track of the core's bus first ran beside outn, and it cut the
+bandwidth by about 0.4 kHz at every corner (236.17 against 236.56 kHz at tt,
+``signoff sim`` of the ac bench on commit 5055a4d). It now runs one free
+track above outn. With holdb placed between vdd and vss on the bus instead,
+the swing bench's pseudo-transient at slow ended with a time step too small
+and NaN at every node, the failure of section 9 on a bench that still uses
+trap (``signoff sim`` of the swing bench at slow on commit 4ca28ae). With
+the layout as committed it runs through at every corner. The start-up bench
+stopped once the same way at tt, during the ramp as the detect timer's first
+inverter began to switch, with a 0.5 us step limit. Changing the limit to
+0.25 us, or the length of one timer source by 1%, ran it through (scratch
+reruns), and the bench now uses 0.25 us.
+
+With the preset, every state settles within 150 us of power-up (``signoff
+sim`` of the startup bench at each corner on commit 97a3bfb).
+
+=====================================  ========  ========  ========
+State at release                       tt        slow      fast
+=====================================  ========  ========  ========
+railed low, us                         82.4      89.4      78.7
+railed high, us                        83.1      90.9      78.8
+saturated low, us                      82.3      88.8      78.5
+saturated high, us                     83.4      92.2      78.8
+=====================================  ========  ========  ========
+
+The reset bench drives pc_reset alone through power-up, test mode, normal
+mode and a second reset (``signoff sim`` of the reset bench at each corner on
+commit 9984f83).
+
+=========================================  ========  ========  ========
+Figure                                     tt        slow      fast
+=========================================  ========  ========  ========
+switch open after power-up, us             43.6      43.0      43.9
+switch open after a later reset, us        40.9      39.8      41.8
+window in a later reset, us                36.6      35.8      37.3
+lowest holdb outside reset, % of vdd       98.6      98.3      98.6
+detect node in test mode, % of vdd         0.71      0.61      0.83
+=========================================  ========  ========  ========
+
+The other benches were rerun on commit 9984f83 against the design of commit
+2861ebb (``signoff sim`` of each at each corner on commits 9984f83 and
+f641463, psrr and the tester at tt only, without mismatch).
+
+=========================================  ==================  ==================  ==================
+Figure                                     tt                  slow                fast
+=========================================  ==================  ==================  ==================
+ac gain, dB                                48.2403 / 48.2396   49.1368 / 49.1363   46.8832 / 46.8825
+ac bandwidth, kHz                          236.56 / 236.51     224.48 / 224.43     251.29 / 251.26
+ac passband peak, dB                       0.000 / 0.000       0.0078 / 0.0077     0.0129 / 0.0130
+loop margin, normal and test, deg          89.10 / 89.10       90.01 / 90.01       88.06 / 88.06
+loop margin, reset, deg                    48.06 / 47.93       46.63 / 46.47       50.90 / 50.79
+swing gain change, %                       0.08 / 0.41         0.40 / 0.23         0.73 / 0.56
+noise, 1 to 100 kHz, uV                    5.584 / 5.585       5.358 / 5.349       6.023 / 6.035
+psrr, worst offset, dB                     68.873 / 68.874
+tester gain, dB                            48.028 / 48.028
+tester pre-check, mV                       1.992 / 1.994
+tester test-mode offset, uV                1.953 / 1.955
+tester pulse-rate spur, uV                 0.0193 / 0.0190
+tester supply rejection, dB                69.36 / 69.33
+tester supply current, uA                  115.72 / 115.77
+=========================================  ==================  ==================  ==================
+
+The swing figure carries the numerical part of section 5. Scratch reruns of
+the same decks at reltol 1e-4 read 0.161 / 0.153% (tt), 0.410 / 0.411%
+(slow) and 0.798 / 0.797% (fast). The off switch XMS adds a few femtofarads
+at x and at the servo output, and the reset margin falls by 0.1 to 0.17
+degrees. The core keeps its 562.6 by 119.2 um outline (67,073 um2), since
+the switch, its tracks and the holdb riser fit in free space beside the
+first mirror of each servo.
