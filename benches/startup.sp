@@ -10,6 +10,9 @@
 .param t_ramp     = 10u
 .param t_stop     = 450u
 .param t_free     = 200u
+* With 0.5 us steps one saturated run at tt stopped with a time step too
+* small at vdd during the ramp, as the detect timer's first inverter began
+* to switch (Design failures, section 10).
 .param t_step_max = 0.25u
 .param cload      = 2p
 
@@ -48,10 +51,10 @@ CWP    pulse     vss  10f
 * ---- integrator charge held through the ramp -----------------------------------
 * Cc lies between the servo output, which is the injector gate, and the plate
 * z, which Rz joins to the second-stage input (xsp_z and xsn_z in the
-* extracted core). Holding both plates sets the
-* charge. An initial condition alone does not hold: the nodes start above an
-* unpowered vdd and the drain junctions clamp them within nanoseconds. The
-* sources ramp with the supply and the switches open at the end of the ramp.
+* extracted core). Holding both plates sets the charge. An initial condition
+* alone does not hold: the nodes start above an unpowered vdd and the drain
+* junctions clamp them within nanoseconds. The sources ramp with the supply
+* and the switches open at the end of the ramp.
 VGATE  gate_rail  0   pwl(0 0 {t_ramp} {gate_level*vdd})
 VPLP   plate_p    0   pwl(0 0 {t_ramp} {plate_p})
 VPLN   plate_n    0   pwl(0 0 {t_ramp} {plate_n})
@@ -68,10 +71,6 @@ SZN    xtop.xcore.xsn_z    plate_n    hold_z  0  hold_switch
 
 .control
 set num_threads=1
-
-* With 0.5 us steps one saturated run at tt stopped with a time step too
-* small at vdd during the ramp, as the detect timer's first inverter began
-* to switch (Design failures, section 10).
 option method=gear
 save outp outn xtop.vcm xtop.ctlp xtop.ctln xtop.xcore.xsp_z xtop.xcore.xsn_z
 
