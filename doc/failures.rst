@@ -487,6 +487,11 @@ The swing figure carries the numerical part of section 5. Scratch reruns of
 the same decks at reltol 1e-4 read 0.161 / 0.153% (tt), 0.410 / 0.411%
 (slow) and 0.798 / 0.797% (fast). The off switch XMS adds a few femtofarads
 at x and at the servo output, and the reset margin falls by 0.1 to 0.17
-degrees. The core keeps its 562.6 by 119.2 um outline (67,073 um2), since
+degrees. The tester's supply rejection moved from 69.36 to 69.33 dB. A
+scratch rerun of the new tester deck with the wire estimates of phi and phib
+back at 15 fF read 69.29 dB, so the figure moves by a few hundredths of a
+decibel with the pulse's loading. The supply current rose by 0.05 uA, of
+which the steered timer sources draw 30 nA. The core keeps its 562.6 by
+119.2 um outline (67,073 um2), since
 the switch, its tracks and the holdb riser fit in free space beside the
 first mirror of each servo.
