@@ -492,6 +492,5 @@ scratch rerun of the new tester deck with the wire estimates of phi and phib
 back at 15 fF read 69.29 dB, so the figure moves by a few hundredths of a
 decibel with the pulse's loading. The supply current rose by 0.05 uA, of
 which the steered timer sources draw 30 nA. The core keeps its 562.6 by
-119.2 um outline (67,073 um2), since
-the switch, its tracks and the holdb riser fit in free space beside the
-first mirror of each servo.
+119.2 um outline (67,073 um2), since the switch, its tracks and the holdb
+riser fit in free space beside the first mirror of each servo.
