@@ -12,7 +12,13 @@ specification, gave three more cases, R1 to R3, which were then checked
 against the first benches. The first CI runs of the whole circuit were then
 read as a review, with one fresh reviewer reading the revised plan, which gave
 DR8 to DR14. The divider's gate follower, a change of its topology, was read
-by one more fresh reviewer, who gave D1 to D4. The table gives each failing case, its severity,
+by one more fresh reviewer, who gave D1 to D4. The landed design was then
+read once more as a review, which gave DR15 to DR17. A reset-mode leak
+across each servo's Miller capacitor, proposed for DR16, was read against
+the specification by another fresh reviewer, who gave S1 to S6. The leak was
+not built, and the windowed preset that the same review recommended was
+built in its place (Design failures, section 12). One more fresh reviewer
+then read the preset as built and gave S7 to S10. The table gives each failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Runs are
 ``signoff sim`` of the schematic at the corner named, or the whole
 ``signoff run`` where the column says CI.
@@ -218,3 +224,148 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - rows test_offset_mc, precheck_mc, supply_rejection_mc,
        supply_gain_mc and supply_offset_mc over all ten samples (CI); make
        supply-stop.
+   * - DR16
+     - The startup bench held the injector gates at a rail but left the
+       20 pF Cc uncharged, so its runs from either rail were one start. With
+       the integrator's charge set, a railed servo settled in 182 to 190 us
+       and a saturated one in 301 to 332 us, against 150 us (startup bench
+       at each corner on commit f641463).
+     - serious
+     - The bench sets each Cc's charge for either rail and for full
+       saturation. pc_reset closes a preset switch across each Cc from
+       about 4 us to about 43 us after the pulse goes high, and the servo
+       slews its working charge itself before release (Design failures,
+       section 12).
+     - row startup at every corner (CI), 78.8 to 92.2 us; rows
+       reset_preset_off, reset_preset_window and reset_preset_close (CI).
+   * - DR17
+     - The injector's standing current is the difference of half the tail,
+       copied 90 times from one 2u/2u diode, and the load. Over ten samples
+       the offset range read 28.1 mV (slow) and 28.4 mV (fast, 0 C) as mean
+       less three sigma (range bench on commit d1fe35a).
+     - serious
+     - The tail's reference diode and its feed are nine-unit arrays of the
+       fingers that copy them (Design failures, section 10), for 8 uA more
+       supply current. Mean less three sigma is then 35.8 and 36.1 mV.
+     - rows offset_range (every corner) and offset_range_mc (slow and fast
+       at 0 C, ten samples, 3 sigma) (CI).
+   * - S1
+     - A leak resistor across Cc and Rz rests at zero charge, but the
+       integrator's working charge is -0.31 to -0.35 V, the Rdeg drop of
+       the injector's standing current. The first stage, with at most
+       250 nA, must drive that voltage through the leak, so below about
+       1.3 MOhm the reset loop collapses. At W/L 1/50 (0.82 to 1.76 MOhm)
+       the outputs sat 0.93 V below vcm in reset at tt, the test-mode
+       pre-check read 29.4 mV and the reset loop had no crossover at slow
+       or fast (the reviewer's scratch runs of the core with the leak).
+     - fatal
+     - No leak. pc_reset closes a preset switch XMS from out to x in each
+       servo only from about 4 us to 41 us after the pulse goes high, and
+       the servo slews its working charge itself once the switch opens
+       (Design failures, section 12).
+     - startup bench, which prints the working charge of Cc at each corner
+       (-0.353 V at slow, -0.334 V at tt, -0.314 V at fast in the
+       ``signoff sim`` of commit 97a3bfb); row startup at every corner (CI).
+   * - S2
+     - Where the loop holds with a leak (W/L 1/100), it leaves a
+       common-mode residual of 46 mV (slow), 69 mV (tt) and 89 mV (fast) in
+       reset with no input offset, so row startup never reaches 5 mV (the
+       reviewer's scratch runs). A 5 mV residual needs about 29 MOhm, and
+       recovery from saturation then takes about 190 us (hand estimate).
+     - fatal for row startup
+     - The preset window leaves no residual, since the switch opens more
+       than 100 us before release.
+     - startup bench from railed and saturated integrators at every corner,
+       worst 83.4 us (tt), 92.2 us (slow) and 78.8 us (fast) in the
+       ``signoff sim`` of commit 97a3bfb; row startup (CI).
+   * - S3
+     - With the leak's residual, normal mode starts up to 0.47 V off vcm
+       after release (fast) and comes within 5 mV only 446 us later, which
+       leaves the whole bench's check at 790 us little margin for offset
+       and mismatch (the reviewer's scratch runs).
+     - serious
+     - As S2. The outputs reach vcm in reset before release, as before.
+     - rows precheck and function in the tester at every corner (CI). At
+       tt the pre-check read 1.994 mV against 1.992 mV before the change
+       (``signoff sim`` on commits 9984f83 and f641463).
+   * - S4
+     - phi through an RC low-pass and two inverters is high in reset, so
+       the proposed PMOS would be off in reset and on in test and normal
+       mode, where the servo loses its DC gain and test_offset, function and
+       hp_corner fail.
+     - serious
+     - holdb is the NAND of the detect timer's output and the inverted
+       window timer's, so it is low only inside the window. Both timers
+       charge only while phib is low.
+     - reset bench, row reset_preset_off (holdb at least 95% of vdd through
+       test and normal mode, release edges included) at every corner, 98.3%
+       at worst (slow) in the ``signoff sim`` of commit 9984f83; planted
+       fault reset_gate_from_detect_node (CI).
+   * - S5
+     - An RC detector with a PMOS resistor into 1 pF averages 1.67 to
+       2.04 V in test mode, above vdd/2 at every corner and end of the
+       ranges, so test mode reads as reset. With an NMOS resistor reset
+       reaches only 1.83 V at ss, 0 C and 3.0 V (the reviewer's scratch
+       runs).
+     - serious
+     - No resistor. Each timer is charged from a copy of the load bias vbp
+       (20 nA detect, 10 nA window) through a switch on phib and
+       emptied by an NMOS on phib. A 20 ns pulse lifts the detect node by
+       20 to 30 mV, and reset charges it to vdd.
+     - reset bench at every corner (slow is ss, 0 C, 3.0 V, fast is ff,
+       70 C, 3.6 V), which prints the detect node's peak in test mode, 0.61
+       to 0.83% of vdd in the ``signoff sim`` of commit 9984f83; rows
+       reset_preset_off, reset_preset_window and reset_preset_close (CI).
+   * - S6
+     - The benches must drive holdb: with one level in the loop bench, its
+       three tails would be judged with the switch in one state, and every
+       deck that places pc_core, both ports strings and the layout need the
+       port.
+     - moderate
+     - holdb is a port of pc_core, drawn as a Metal2 track of the core's bus
+       with its pin. ac, loop, psrr, noise, swing, burst and the model decks
+       tie it to vdd. The loop bench's reset pass keeps it high as well,
+       because the window closes about 40 us into reset and the reset loop
+       settles with the switch open.
+     - loop bench at every corner, rows stability and stability_reset, 46.47
+       degrees at worst (slow) in the ``signoff sim`` of commit 9984f83; LVS
+       of pc_core (CI).
+   * - S7
+     - The preset empties Cc whenever the pulse stays high for a few
+       microseconds, whatever the integrator held. A 20 us reset from
+       settled normal mode left both outputs 1.12 V below vcm 600 us after
+       release, and a 60 us reset 0.27 V (the reviewer's scratch runs at
+       tt with a 10 ns step); the same 20 us reset with the preset held off
+       stayed within 4.9 mV.
+     - serious
+     - Every reset, not only the one at power-up, must last at least 150 us
+       after the supplies and the reference are valid (datasheet, section
+       5). A stretch of every reset in pc_pulse to 7500 clocks was not
+       built.
+     - startup bench from a railed and a saturated Cc (row startup, CI);
+       the reset bench's second reset (rows reset_preset_*, CI).
+   * - S8
+     - The startup bench at 0.5 us steps stopped in 2 of 10 mismatch
+       samples at slow during the ramp, and the whole circuit at 0.5 us
+       steps stopped when reset was asserted again.
+     - moderate
+     - The startup bench limits the step to 0.25 us and prints startup_us
+       only when every state settled. The whole-circuit benches keep the
+       10 ns step, at which the same second reset ran through.
+     - row startup (CI), without mismatch samples.
+   * - S9
+     - Row startup is read without input offset and with the reference
+       valid with the supply. With 25 mV of offset the slow corner read
+       114.6 us, and with the reference ramped over 100 us as well
+       158.5 us.
+     - moderate
+     - The datasheet counts the minimum reset from the supplies and the
+       reference being valid, so a slow reference lengthens the reset.
+     - row startup (CI); the reviewer's scratch runs.
+   * - S10
+     - The timer currents and the window quoted in S1 to S6 did not match
+       the netlist (20 nA and 10 nA, window closing 43 to 44 us after
+       power-up).
+     - moderate
+     - S1 and S5 now give the built values.
+     - reset bench (CI).
