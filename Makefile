@@ -23,7 +23,7 @@ else
 endif
 
 .PHONY: typ corners mc tester test logic flow gmid signoff gds extracted core plot crossings supply-stop model \
-        model-gain model-spread model-settling datasheet clean
+        model-gain model-spread model-settling model-range datasheet clean
 
 # ---- whole circuit -------------------------------------------------------------
 typ: logic extracted
@@ -120,6 +120,14 @@ model-settling: logic extracted
 model-spread: logic extracted
 	signoff sim -j 2 model/records.toml model --corner tt --samples 10 --out build/model-mc
 	$(PYTHON) model/records.py spread build/model-mc
+
+# The range row's corners, slow and fast at 0 C, against the range bench.
+model-range: logic extracted
+	for corner in slow fast; do \
+	    signoff sim -j 2 $(CONFIG) model --corner $$corner --at temp=0 --at cload=2p --samples 10 \
+	        --out build/model-range-$$corner || exit 1; \
+	    $(PYTHON) model/records.py spread build/model-range-$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -200,7 +200,57 @@ Input offset, mV  Time to 25 mV, us  Offset at 500 us, mV
 +25               304                0.0000
 ================  =================  ====================
 
-7 Planted fault
+7 Offset range against the range bench
+--------------------------------------
+
+The range bench reads, on the transistors, the largest input offset of each
+sign at which the servos still hold the outputs, and takes the smaller. The
+table compares it with the model's offset_range_mv at each corner without
+mismatch (``signoff sim`` of the range bench and of the model bench at every
+corner, and at fast with ``--at temp=0``, commit 12d5f82). The model reads
+2.0 to 2.8 mV, 5 to 6%, below the bench at every corner.
+
+=================  =====  =====  =====  ===========  ===========
+Offset range, mV   tt     slow   fast   slow, 0 C    fast, 0 C
+=================  =====  =====  =====  ===========  ===========
+model              42.02  39.33  46.66  39.33        39.51
+range bench        44.28  41.31  49.43  41.31        41.70
+=================  =====  =====  =====  ===========  ===========
+
+Slow is at 0 C already, so its two columns are the same runs.
+
+The next table compares the two over ten mismatch samples at the range row's
+corners (``signoff sim`` of the model bench and of the range bench at slow and
+at fast with ``--at temp=0`` and ten samples, commit 12d5f82, where
+``make model-range`` repeats the model's half). The model and the bench draw
+their samples from the same seeds but in different netlists, so their
+samples are different circuits and only the statistics compare. The model's
+mean lies about 2 mV below the bench's, but its sigma is 1.13 mV against
+1.71 and 1.73 mV, so its mean less three sigma lies only 0.35 and 0.48 mV
+below the bench's.
+
+=========================  ============  ============  ============  ============
+Over ten samples, mV       slow, model   slow, bench   fast, model   fast, bench
+=========================  ============  ============  ============  ============
+mean                       38.84         40.91         39.01         41.31
+sigma                      1.13          1.71          1.13          1.73
+mean less three sigma      35.44         35.79         35.63         36.11
+least sample               37.62         38.85         37.76         39.25
+=========================  ============  ============  ============  ============
+
+In every model sample at slow the current that the weaker injector can shed
+equals its standing current at the core deck's operating point to 0.01 uA,
+so the model's range is 2 min(Ip, In) / gm1 of one circuit. Taking the
+weaker injector is the rule of the bench's smaller sign, and it is
+pessimistic only for the other sign. The model takes the input pair as
+linear with its gm at zero offset, and whether that accounts for the 5 to 6%
+in the mean has not been checked. A ratio of 1.5 in sigma between ten samples
+of each is within the scatter of two independent draws, so these runs do not
+show that the model understates the spread, but they do not show that it
+follows it either. The model is therefore no stand-in for the range bench
+under mismatch, and the row offset_range_mc is judged on the bench alone.
+
+8 Planted fault
 ---------------
 
 The fault divider_mirror_doubled gives the divider's two output devices
@@ -209,7 +259,7 @@ the work tree the model bench read f_hp of 3319 Hz at tt, 3255 Hz at slow
 and 3215 Hz at fast, so hp_corner fails at every corner (``signoff sim -j 2``
 of the model bench on the copy, 66 s for the three corners).
 
-8 Limits of the model
+9 Limits of the model
 ---------------------
 
 The fitted inner zero and pole hold the servo response within a few percent
@@ -217,5 +267,7 @@ up to 50 kHz. Above that the normal-mode servo response falls faster than one
 pole, but the loop gain there is under 0.05, so the closed-loop gain moves by
 less than 0.05 dB. The settling model takes the input pair as linear and does
 not clip the outputs at their swing, which changes when the slew ends but not
-how fast the servo slews. The offset range takes the weaker injector on both
-sides, so for one sign of offset under mismatch it is slightly pessimistic.
+how fast the servo slews. The offset range takes the weaker injector for both
+signs of offset, so under mismatch it is pessimistic for the stronger sign
+only. Over mismatch its mean reads about 2 mV low, but its spread has been
+compared with the range bench over ten samples only (section 7).

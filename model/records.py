@@ -69,16 +69,21 @@ def gain_record(runs):
 
 
 def spread_record(runs):
-    samples = sorted(((int(seed) if seed.isdigit() else seed), model.highpass_corner_hz(p))
+    samples = sorted(((int(seed) if seed.isdigit() else seed), model.highpass_corner_hz(p),
+                      1e3 * model.offset_range(p))
                      for _, seed, p in runs.values() if seed)
     if len(samples) < 2:
         fail(f"{len(samples)} mismatch samples; the spread needs at least two")
-    values = [f for _, f in samples]
-    rows = [[seed, f"{f:.0f}"] for seed, f in samples]
-    rows.append(["mean", f"{statistics.mean(values):.0f}"])
-    rows.append(["sigma", f"{statistics.stdev(values):.0f}"])
-    rows.append(["min to max", f"{min(values):.0f} to {max(values):.0f}"])
-    return table(["Seed", "f_hp, Hz"], rows)
+    corners = [f for _, f, _ in samples]
+    ranges = [r for _, _, r in samples]
+    rows = [[seed, f"{f:.0f}", f"{r:.2f}"] for seed, f, r in samples]
+    rows.append(["mean", f"{statistics.mean(corners):.0f}", f"{statistics.mean(ranges):.2f}"])
+    rows.append(["sigma", f"{statistics.stdev(corners):.0f}", f"{statistics.stdev(ranges):.2f}"])
+    rows.append(["mean less three sigma", "",
+                 f"{statistics.mean(ranges) - 3 * statistics.stdev(ranges):.2f}"])
+    rows.append(["min to max", f"{min(corners):.0f} to {max(corners):.0f}",
+                 f"{min(ranges):.2f} to {max(ranges):.2f}"])
+    return table(["Seed", "f_hp, Hz", "Offset range, mV"], rows)
 
 
 def settling_record(runs, corner):

@@ -324,15 +324,20 @@ def write_run(folder, name, corner, seed, p):
     (run / "parameters.json").write_text(json.dumps(record))
 
 
-@pytest.mark.parametrize("order", [(1000.0, 4000.0), (4000.0, 1000.0)])
+@pytest.mark.parametrize("order", [((1000.0, 10e-6), (4000.0, 20e-6)),
+                                   ((4000.0, 20e-6), (1000.0, 10e-6))])
 def test_spread_of_two_samples(tmp_path, order):
-    for number, unity in enumerate(order, 1):
-        p = ideal(r_out=1e9, normal=replace(ideal().normal, unity=unity))
+    for number, (unity, shed) in enumerate(order, 1):
+        p = ideal(r_out=1e9, normal=replace(ideal().normal, unity=unity), injector_down=shed)
         write_run(tmp_path, f"tt_sample{number}", "tt", str(number), p)
     text = records.spread_record(records.load(tmp_path))
     low, high = (model.highpass_corner_hz(ideal(r_out=1e9, normal=replace(ideal().normal, unity=u)))
                  for u in (1000.0, 4000.0))
     assert f"{low:.0f} to {high:.0f}" in text
+    # 2 x 10 uA and 2 x 20 uA over 1 mS: 20 and 40 mV, mean 30, sigma 14.14
+    assert "20.00 to 40.00" in text
+    assert "30.00" in text and "14.14" in text
+    assert "-12.43" in text
 
 
 def test_records_without_runs_fail(tmp_path):
