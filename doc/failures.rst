@@ -375,6 +375,16 @@ offset_range_mc, while every corner without mismatch read 41 mV or more
 (``signoff sim`` of the range bench at slow and at fast with
 ``--at temp=0`` and ten samples, commit d1fe35a).
 
+The bench raises the servo tails to the 1 uA of reset before its ramps,
+because the range is a dc property of the injectors and the servo's output
+swing, and the reset-mode loops follow 2 mV/ms. At tt with the normal-mode
+tails, operating points at 44.2 and 44.6 mV of offset moved an output by
+0.7 and 61.6 mV, against the bench's 10 mV point at 44.28 mV, and in one
+sample at fast with 0 C the ramps read within 0.02 mV of a dc sweep with
+reset tails (scratch runs of the deck on commit 2861ebb). A dc sweep alone
+could not serve as the bench, since optran does not serve a dc sweep and
+without it the first point failed to converge in one sample at fast.
+
 Each injector carries half the 90 uA tail less its 27 uA load. The tail
 copied a single 2u/2u diode, XMN5, fed by a single load finger, XMP5. With
 7 mV um of threshold sigma the diode's 4 um2 give 3.5 mV, about 4% of the
