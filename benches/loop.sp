@@ -29,7 +29,7 @@ set num_threads=1
 * On the extracted core at 3.6 V the pseudo-transient ended in NaN at every
 * node, with trap at 27 C and 0 C and with gear at 0 C (make crossings). Gear,
 * a shunt from each node to ground and, in reset mode, 0.1 us steps over 1 ms
-* carry it through, and the loops settle in reset within 60 us (startup).
+* carry it through.
 * The shunts are 0.1 pS. With 1 pS the normal-mode outputs sat 8.6 mV below
 * vcm at tt (Design failures, section 11).
 option method=gear rshunt=1e13

@@ -33,7 +33,7 @@ IRESET vdd   ndiv    pwl(0 0 {t_rest} 0 {t_rest + 10u} 1u)
 
 * ---- device under test, loops closed -------------------------------------------
 XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
-+      itail1 itail2 vdd vss  pc_core
++      itail1 itail2 vdd vdd vss  pc_core
 
 .csparam t_rest={t_rest} t_ramp={t_ramp} t_stop={t_stop}
 
