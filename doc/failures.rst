@@ -461,7 +461,7 @@ the core sees is vtail driven from a ninefold lower impedance, and the path
 from there into the common-mode loop was not traced. The lowest margins,
 45.1 degrees at slow and 44.3 degrees at slow and 3.6 V, still hold the
 30 degrees of stability_reset and its crossing.
-=======
+
 11 Operating points pulled by the node shunts
 ---------------------------------------------
 
@@ -520,6 +520,15 @@ drift is a hundred times that of the benches with gear, still 20 times below
 the 1 V/s row.
 At the seven crossings of Crossings of the ranges the ac and loop benches
 read at most 3.09 mV and 1.5e-4 V/s (make crossings on commit cf96839).
+
+The whole-circuit benches carried the same 1 pS. Their normal-mode outputs
+sat 8.6 mV below vcm together, which had been taken for the servos' shared
+offset at the 3.9 nA tail, and ``make typ`` failed its 5 mV pre-check on it.
+With 0.1 pS the whole bench reads 2.14 mV of common mode and 0.9 uV of
+differential offset at tt (``signoff sim`` of the whole bench at tt on the
+work tree of commit ff70707 with the shunt changed). The tester and whole
+benches now use 0.1 pS as well, and the whole bench judges the differential
+output at its pre-check and the common mode in a row of its own.
 
 12 Start-up from a railed servo integrator
 ------------------------------------------
