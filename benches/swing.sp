@@ -31,6 +31,10 @@ XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
 set num_threads=1
 
 * The servo nodes need a long pseudo-transient for their operating point.
+* reltol is 1e-4 because at the default the transient gain wandered by a few
+* tenths of a percent between netlists that differ by femtofarads, and read
+* 1.01% at fast where 1e-4 reads 0.80% (Design failures, section 5).
+option reltol=1e-4
 optran 0 0 0 10u 100m 0
 
 * ---- small-signal gain at the tone ---------------------------------------------

@@ -6,7 +6,7 @@
 .include blocks/purecouple.spice
 .include blocks/pc_core.spice
 
-.param t_end     = 1010u
+.param t_end     = 910u
 
 .include benches/tester_sequence.inc
 .end

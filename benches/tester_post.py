@@ -114,7 +114,8 @@ def check_timing(time, args):
         fail("tone, spur and supply frequencies must be positive and distinct: "
              + ", ".join(f"{frequency:g} Hz" for frequency in frequencies))
     lowest = min(frequencies)
-    if (t1 - t0) * lowest < MIN_PERIODS:
+    # Rounding of the window's ends in binary must not refuse an exact count.
+    if (t1 - t0) * lowest < MIN_PERIODS * (1 - 1e-9):
         fail(f"window {t1 - t0:g} s holds fewer than {MIN_PERIODS} periods of {lowest:g} Hz")
 
     # raw step across the window

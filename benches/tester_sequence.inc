@@ -6,15 +6,16 @@
 
 * ---- sequence ------------------------------------------------------------------
 * Reset covers the power-up and the minimum reset time of 150 us. Test is raised
-* before reset ends, so the test-mode pulses start at release, and is dropped
-* when the offset has been read. The 10 kHz supply sine starts with the tone,
-* so the normal-mode window holds two periods of it and four of the tone.
+* before reset ends, so the test-mode pulses start at release together with the
+* offset step, and is dropped when the offset has been read. The pre-check reads
+* the outputs at rest in reset, 1 us before the step, since test-mode pulses
+* hold most of the run's time points. The 10 kHz supply sine starts with the
+* tone, so the normal-mode window holds two periods of it and four of the tone.
 .param t_ramp    = 10u
 .param t_release = 160u
-.param t_check   = 260u
-.param t_step    = 260u
-.param t_read    = 760u
-.param t_tone    = 760u
+.param t_step    = 160u
+.param t_read    = 660u
+.param t_tone    = 660u
 .param edge      = 100n
 .param tone      = 0.5m
 .param ripple    = 10m
@@ -41,9 +42,10 @@ set num_threads=1
 option method=gear xtrtol=7 rshunt=1e13
 save outp outn xtop.vcm inp inn vdd vdd#branch
 
-* d_cosim can't step back. Steps above 10 ns let the analog solver retreat past
-* the logic after a pulse edge, and Icarus stops with a time reversal.
-tran 100n $&t_end 0 10n uic
+* d_cosim can't step back. Steps longer than the logic's output delay let the
+* analog solver retreat past the logic after a pulse edge, and Icarus stops
+* with a time reversal.
+tran 100n $&t_end 0 19n uic
 
 * ---- start-up and pre-check ----------------------------------------------------
 let errp = abs(v(outp) - v(xtop.vcm))

@@ -30,9 +30,10 @@ set num_threads=1
 option method=gear xtrtol=7 rshunt=1e13
 save outp outn xtop.vcm inp inn vdd#branch
 
-* d_cosim can't step back. Steps above 10 ns let the analog solver retreat past
-* the logic after a pulse edge, and Icarus stops with a time reversal.
-tran 100n $&t_end 0 10n uic
+* d_cosim can't step back. Steps longer than the logic's output delay let the
+* analog solver retreat past the logic after a pulse edge, and Icarus stops
+* with a time reversal.
+tran 100n $&t_end 0 19n uic
 
 * ---- start-up and pre-check ----------------------------------------------------
 let errp = abs(v(outp) - v(xtop.vcm))

@@ -7,10 +7,10 @@
 .include blocks/pc_core.spice
 
 * Test-mode pulses hold most of the time points, and the test-mode servo
-* settles within tens of microseconds, so the tone starts 200 us after release.
+* settles within tens of microseconds, so the tone starts 100 us after release.
 .param test_level = 1
-.param t_tone     = 360u
-.param t_end      = 600u
+.param t_tone     = 260u
+.param t_end      = 500u
 
 .include benches/whole_sequence.inc
 .end

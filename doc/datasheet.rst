@@ -141,10 +141,17 @@ hold slack at the slow and fast corners with a 5% derate.
 
 Reset is the start-up mode. While rst_n is low, pc_pulse holds the pulse
 high, both servo tails carry the whole 1 uA copy, and the servo loops close
-within tens of microseconds. Reset must be held for at least 150 us after
-the supplies and the reference are valid; the start-up bench settles in
-66.3 us at worst (slow), with the injector gates starting from either
-rail.
+within tens of microseconds. pc_reset times how long the pulse has been high
+and, from about 4 us to about 43 us into reset, joins each servo's output to
+its second-stage input, so that a Miller capacitor left charged by an
+overload, an offset beyond the range or a late sensor bias starts again from
+no charge. The servos then slew to their working point and settle on the
+reset loop. Every reset, at power-up and later, must be held for at least
+150 us after the supplies and the reference are valid. A shorter reset
+asserted while the part runs empties the integrators without leaving them
+time to settle: after a 20 us reset from normal mode the outputs stood
+1.12 V below vcm 600 us after release (a scratch run at tt with a 10 ns
+step).
 
 Test mode follows reset while test is high. The tails carry 62.5 nA, and
 the loops remove an input offset of up to 25 mV quickly enough for a

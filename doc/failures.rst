@@ -29,9 +29,10 @@ With a transient step limit of 0.5 us the tester logged errors of time
 reversal from the Icarus shim from the first test-mode pulse on (a
 ``signoff sim`` at tt, stopped by hand). d_cosim
 cannot step back, and a step that crossed a pulse edge was cut back past the
-logic's own time. The tester limits the step to 10 ns and the pulse bench to
-1 ns. None of the tester runs in the CI runs of commits ec7f377, ff770ce and
-19fb3ff logged the error.
+logic's own time. The tester limited the step to 10 ns and the pulse bench
+to 1 ns. None of the tester runs in the CI runs of commits ec7f377, ff770ce
+and 19fb3ff logged the error. The whole-circuit benches now limit the step to
+19 ns, under the logic's output delay (section 3).
 
 3 Time step too small at pulse edges
 ------------------------------------
@@ -65,11 +66,17 @@ Two settings found on the way stay. The decks keep ngspice's default reltol,
 because at 1e-4 the first bridge edge stopped the pulse bench, and
 ``xtrtol=7`` undoes XSPICE's cut of trtol to 1, which halved a 120 us trial
 with the output offset unchanged to 0.3 uV. The logic's output delay of
-12.5 ns lies above the 10 ns step limit and off the clock's 10 ns grid.
+21.5 ns lies above the 19 ns step limit and off the clock's 10 ns grid.
 Icarus runs only over steps that the solver has accepted, and an output made
 more than the delay before the end of a step cut that step short. When the
 shortened step then failed, the solver stepped back behind Icarus, which
-logged a time reversal (up to 943 in one sample before the change).
+logged a time reversal (up to 943 in one sample with a 1 ns delay). The
+limit was 10 ns with a delay of 12.5 ns until the bridge was changed. It
+must stay under the 20 ns pulse: with a 40 ns limit and a 42.5 ns delay a
+step held both edges of a test-mode pulse, the pulse was lost, and the servos
+drifted off vcm after release (a ``signoff sim`` of a trial tester deck at tt).
+With 19 ns and 21.5 ns the tester at tt read the same gain to 0.001 dB and
+the same offset to 0.02 uV with 13% fewer time points (trial deck at tt).
 
 4 Normal-mode tail settling after reset
 ---------------------------------------
@@ -660,3 +667,14 @@ decibel with the pulse's loading. The supply current rose by 0.05 uA, of
 which the steered timer sources draw 30 nA. The core keeps its 562.6 by
 119.2 um outline (67,073 um2), since the switch, its tracks and the holdb
 riser fit in free space beside the first mirror of each servo.
+
+The preset acts whenever the pulse stays high for a few microseconds,
+whatever charge the integrator holds. A reset of 20 us asserted from settled
+normal mode therefore left both outputs 1.12 V below vcm 600 us after
+release, and one of 60 us left them 0.27 V below, while the same 20 us reset
+with the preset held off stayed within 4.9 mV (the reviewer's scratch runs
+of the whole circuit at tt with a 10 ns step, on commit 4ca28ae). The
+datasheet now requires every reset, not only the one at power-up, to last
+150 us after the supplies and the reference are valid. A stretch of every
+reset to 7500 clocks in pc_pulse would remove the requirement and was not
+built.

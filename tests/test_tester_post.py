@@ -379,3 +379,21 @@ def test_no_tone(refused):
     message, result = refused(signals(tone_in=0.0))
     assert "no tone at the input" in message
     assert result == {"precheck_mv": pytest.approx(0.0, abs=1e-6)}
+
+
+def test_window_of_exactly_two_supply_periods(run):
+    # 910e-6 - 710e-6 is a hair under 200e-6 in binary
+    time = np.linspace(0.0, 910e-6, 91001)
+    columns = signals(time=time, ripple=10e-3, ripple_out=1e-3)
+    args = ["--precheck-at", "10e-6", "--window", "710e-6", "910e-6",
+            "--tone", "20e3", "--spur", "195.3125e3", "--supply", "10e3"]
+    result = run(columns, args)
+    assert result["gain_db"] == pytest.approx(46.0, abs=0.05)
+
+
+def test_window_under_two_supply_periods(refused):
+    time = np.linspace(0.0, 910e-6, 91001)
+    args = ["--precheck-at", "10e-6", "--window", "711e-6", "910e-6",
+            "--tone", "20e3", "--spur", "195.3125e3", "--supply", "10e3"]
+    message, _ = refused(signals(time=time, ripple=10e-3), args)
+    assert "fewer than 2 periods of 10000 Hz" in message

@@ -95,7 +95,7 @@ def plot_gain(ac_runs, path):
     save(plot, path)
 
 
-def plot_settling(tester_run, path, step_at=260e-6, read_at=760e-6):
+def plot_settling(tester_run, path, step_at=160e-6, read_at=660e-6):
     table = read_table(run_folder(tester_run, "tester", "tt") / "tester.dat")
     time = table["time"]
     output = [(p - n) * 1e3 for p, n in zip(table["v(outp)"], table["v(outn)"])]

@@ -19,9 +19,10 @@ mode, all of it in reset), driven by a small SystemVerilog pulse generator.
  inn ---->[         rppd R/2 --- vcm --- R/2 between outputs ]--+----> outn
                ^ ctlp                          ^ ctln
           [pc_servo] <- outp, vcm         [pc_servo] <- outn, vcm     pc_core
-               ^ itail1                        ^ itail2
+               ^ itail1, holdb                 ^ itail2, holdb
                +----------[pc_divider  switch pair, filter, nA mirror]<-- 1 uA copy
-                                  ^ phi, phib (vdd)
+               |                  ^ phi, phib (vdd)
+          [pc_reset  preset window]<--+
                            [pc_lshift] <-- pulse (vdd_logic) <-- [pc_pulse.sv] <-- clk, test, rst_n
 ```
 
@@ -37,11 +38,16 @@ The top level `purecouple` (blocks/purecouple.spice) has the ports below.
 | vdd_logic | supply    | logic supply, 1.08 to 1.32 V                  |
 | vss       | supply    | ground                                        |
 
-Reset is the start-up mode. While rst_n is low the pulse stays high, both servo
-tails carry 1 uA and the outputs settle at vcm. Reset must be held for 150 us
-after the supplies and the reference are valid; the start-up bench settles in
-66.3 us at worst (slow), with the injector gates starting from either rail
-(CI run of commit 5e7ec75).
+Reset is the start-up mode. While rst_n is low the pulse stays high and both
+servo tails carry 1 uA. pc_reset times how long the pulse has been high. From
+about 4 us to about 43 us into reset it closes a switch across each servo's
+Miller capacitor, so that an integrator left railed or saturated starts again
+from no charge, and the servos then settle the outputs at vcm on their own
+reset loop before release. Every reset, at power-up and later, must be held
+for 150 us after the supplies and the reference are valid. A shorter reset
+asserted while the part runs empties the integrators without leaving them
+time to settle, and the outputs then take milliseconds to return in normal
+mode.
 
 ## 2 Results
 
@@ -147,7 +153,8 @@ injectors are mirrored about the axis. Each half of the shunt is twelve
 straight rppd segments, interleaved with the other half, with the vcm tap at
 their common centre. The two servos are mirror images on either side, each
 with its input pair in common centroid and its Cc, four MIMs under the kit's
-largest, beside it.
+largest, beside it. Each servo's preset switch sits beside its first mirror,
+and holdb runs on its own track of the core's bus.
 
 ![pc_core layout](doc/pc_core_layout.png)
 
@@ -169,8 +176,8 @@ needs and does not contain. `signoff run signoff/purecouple.toml` and
 SIGNOFF PASS is signed off. The rows not met yet and the parts not built yet
 are listed in signoff/pending.
 
-Set up and run the whole circuit at the typical corner (MODE=test for test
-mode):
+Set up and run the whole circuit at the typical corner, with the 20 mV input
+offset applied from power-up (MODE=test for test mode):
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt
     make typ
@@ -183,9 +190,10 @@ Other targets are `make tester` (the tester sequence at typical), `make
 corners`, `make mc`, `make signoff`, `make gds`, `make extracted` (Magic's
 extraction with its parallel fingers merged), `make core`, `make plot`,
 `make model`, `make flow`, `make gmid` (the gm/ID tables in doc/gmid/), and,
-outside CI, `make crossings` (doc/crossings.rst), `make supply-stop`, `make
-model-gain`, `make model-spread`, `make model-settling` and `make datasheet`
-(the curves of doc/datasheet.rst). `.ci/run` installs what it needs,
+outside CI, `make crossings` (doc/crossings.rst), `make supply-stop` (the
+1 ohm deck that stopped at pulse edges before the bidi bridge), `make
+model-gain`, `make model-spread`, `make model-settling`, `make model-range`
+and `make datasheet` (the curves of doc/datasheet.rst). `.ci/run` installs what it needs,
 builds the logic and the extracted core, runs the tests and `signoff run` on
 each configuration in signoff/ side by side, and prints signoff/pending.
 
