@@ -40,11 +40,11 @@ ALOG   [clk rst_n test]  [pulse_d]  pc_pulse_model
 * Icarus runs only over accepted steps, and an output that it makes more than
 * the delay before the end of a step makes d_cosim cut the step short. A cut
 * step that the solver then rejects leaves Icarus ahead of it, so the delay
-* exceeds the decks' 19 ns step limit, and it stays off the clock's 10 ns grid.
+* exceeds the decks' 10 ns step limit, and it stays off the clock's 10 ns grid.
 * The limit stays under the 20 ns pulse, because a step that holds both edges
 * of a pulse loses it (Design failures, section 3).
 .model pc_pulse_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pc_pulse.vvp"]
-+                         delay=21.5n
++                         delay=12.5n
 * A one-way bidi bridge posts breakpoints at both ends of its edge. The dac
 * bridge posts one at the start only, so one solve had to flip the buffer and
 * the level shifter's latch, and at some edges it ended in NaN and a time step

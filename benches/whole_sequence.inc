@@ -33,7 +33,7 @@ save outp outn xtop.vcm inp inn vdd#branch
 * d_cosim can't step back. Steps longer than the logic's output delay let the
 * analog solver retreat past the logic after a pulse edge, and Icarus stops
 * with a time reversal.
-tran 100n $&t_end 0 19n uic
+tran 100n $&t_end 0 10n uic
 
 * ---- start-up and pre-check ----------------------------------------------------
 let errp = abs(v(outp) - v(xtop.vcm))

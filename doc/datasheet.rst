@@ -19,7 +19,9 @@ Each output has a nanoamp subthreshold servo op-amp that compares it with vcm
 and steers a degenerated PMOS injector, and the servo's gm/Cc integrator gives
 the high-pass corner. A duty-cycle divider feeds the servo tails from a copy
 of the 1 uA reference through a pulse from the pc_pulse logic: 1/256 of it in
-normal mode, 1/16 in test mode and all of it in reset.
+normal mode, 1/16 in test mode and all of it in reset. In reset, pc_reset
+presets each servo's integrator for a window of about 40 us, so that a servo
+left railed starts again from no charge.
 
 The block diagram below shows the signal path, the servos and the tail
 current path.
@@ -32,9 +34,10 @@ current path.
    inn ---->[         rppd R/2 --- vcm --- R/2 between outputs ]--+----> outn
                  ^ ctlp                          ^ ctln
             [pc_servo] <- outp, vcm         [pc_servo] <- outn, vcm     pc_core
-                 ^ itail1                        ^ itail2
+                 ^ itail1, holdb                 ^ itail2, holdb
                  +----------[pc_divider  switch pair, filter, nA mirror]<-- 1 uA copy
-                                    ^ phi, phib (vdd)
+                 |                  ^ phi, phib (vdd)
+            [pc_reset  preset window]<--+
                              [pc_lshift] <-- pulse (vdd_logic) <-- [pc_pulse] <-- clk, test, rst_n
 
 2 Pins
@@ -192,7 +195,8 @@ sigma of 71 Hz (make model-spread, recorded in the model document).
 .. image:: datasheet_corner.png
 
 Figure 3 gives the differential output in test mode after a 20 mV input
-offset step at 260 us (tester at tt).
+offset step at 260 us (tester at tt, as the sequence stood in that run; the
+step now comes at reset release, 160 us).
 
 .. image:: datasheet_settling.png
 
@@ -205,25 +209,23 @@ project's measurement of LU.b and the wide-metal spacing rules finds no
 violation (CI run of commit 5e7ec75, configuration pc_core). The input pair is a cross-quad with dummies, the shunt halves are
 interleaved straight rppd segments with the vcm tap at their common centre,
 and the servos are mirror images, each with a common-centroid input pair
-and its Cc beside it. pc_bias, pc_divider and pc_lshift are not drawn yet.
+and its Cc beside it, with the preset switch beside its first mirror.
+pc_bias, pc_divider, pc_lshift and pc_reset are not drawn yet.
 
 .. image:: pc_core_layout.png
 
 8 Not verified yet
 ------------------
 
-The items below are open. Each stands in signoff/pending with its reason.
+The items below are open. The first stands in signoff/pending with its
+reason, and the others lie outside the specification's rows.
 
-- The whole-circuit runs of 7 of 10 tester mismatch samples and 3 of 4
-  supply-bench samples stop with a time step of 1.25e-20 s at the start of a
-  pulse edge, so test_offset_mc, precheck_mc, supply_rejection_mc and the
-  supply mismatch rows hold only the samples that ran. The cause is not
-  found (Design failures, section 3).
 - The divider's normal-mode settling misses 20 us at the crossings of
   temperature with process (up to 27.1 us), and its ripple reaches 6.85% at
-  ff and 0 C (Crossings of the ranges).
-- pc_bias, pc_divider and pc_lshift are not drawn, pc_pulse is placed and
-  routed by the flow apart from the analog layout, and the whole
+  ff and 0 C (Crossings of the ranges). Four attempts are recorded, and the
+  rows stand out of reach.
+- pc_bias, pc_divider, pc_lshift and pc_reset are not drawn, pc_pulse is
+  placed and routed by the flow apart from the analog layout, and the whole
   circuit is not extracted as one.
-- The specification's rows run with vdd fed through 1 mOhm; the supply bench
-  runs the same sequence through 1 ohm and 1 nF.
+- A reset shorter than 150 us is not caught by the design: the logic does not
+  stretch it (section 5).

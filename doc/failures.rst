@@ -31,8 +31,8 @@ reversal from the Icarus shim from the first test-mode pulse on (a
 cannot step back, and a step that crossed a pulse edge was cut back past the
 logic's own time. The tester limited the step to 10 ns and the pulse bench
 to 1 ns. None of the tester runs in the CI runs of commits ec7f377, ff770ce
-and 19fb3ff logged the error. The whole-circuit benches now limit the step to
-19 ns, under the logic's output delay (section 3).
+and 19fb3ff logged the error. The whole-circuit benches keep the 10 ns limit
+under a 12.5 ns logic delay (section 3).
 
 3 Time step too small at pulse edges
 ------------------------------------
@@ -66,17 +66,19 @@ Two settings found on the way stay. The decks keep ngspice's default reltol,
 because at 1e-4 the first bridge edge stopped the pulse bench, and
 ``xtrtol=7`` undoes XSPICE's cut of trtol to 1, which halved a 120 us trial
 with the output offset unchanged to 0.3 uV. The logic's output delay of
-21.5 ns lies above the 19 ns step limit and off the clock's 10 ns grid.
+12.5 ns lies above the 10 ns step limit and off the clock's 10 ns grid.
 Icarus runs only over steps that the solver has accepted, and an output made
 more than the delay before the end of a step cut that step short. When the
 shortened step then failed, the solver stepped back behind Icarus, which
 logged a time reversal (up to 943 in one sample with a 1 ns delay). The
-limit was 10 ns with a delay of 12.5 ns until the bridge was changed. It
-must stay under the 20 ns pulse: with a 40 ns limit and a 42.5 ns delay a
-step held both edges of a test-mode pulse, the pulse was lost, and the servos
-drifted off vcm after release (a ``signoff sim`` of a trial tester deck at tt).
-With 19 ns and 21.5 ns the tester at tt read the same gain to 0.001 dB and
-the same offset to 0.02 uV with 13% fewer time points (trial deck at tt).
+limit must also stay under the 20 ns pulse: with a 40 ns limit and a 42.5 ns
+delay a step held both edges of a test-mode pulse, the pulse was lost, and
+the servos drifted off vcm after release (a ``signoff sim`` of a trial tester
+deck at tt). A 19 ns limit with a 21.5 ns delay took 25% of the time points
+out of the tester at tt with the same gain to 0.004 dB, but mismatch sample 1
+then stopped with a time step too small at 5.48 us, in the supply ramp, while
+the level shifter's latch first flipped (a CI run on commit 6209388, stopped
+after that sample, and a 20 us trial of the sample). The decks keep 10 ns.
 
 4 Normal-mode tail settling after reset
 ---------------------------------------
