@@ -86,9 +86,10 @@ fast (ff, 3.6 V, 70 C, bcs passives, vdd_logic 1.32 V).
 
 The table gives the least, typical and greatest value over the three
 corners, and the mismatch figures where a row has them. pc_core is simulated
-from its extracted layout in every figure; pc_bias, pc_divider, pc_lshift and
-the kit buffer from their schematics. Every figure is from the CI run of
-commit 5e7ec75 unless its note names another run.
+from its extracted layout in every figure; pc_bias, pc_divider, pc_lshift,
+pc_reset and the kit buffer from their schematics. The whole circuit is fed
+through 1 ohm with 1 nF on the chip. Every figure is from the CI run of
+commit 934580c unless its note names another run.
 
 =========================================  =====  =====  =====  ====  =====================================
 Parameter                                  Min    Typ    Max    Unit  Run
@@ -119,9 +120,9 @@ Gap of phi and phib                        0.046  0.058  0.064  ns    pulse
 =========================================  =====  =====  =====  ====  =====================================
 
 The mismatch figures below are from the same run, at tt, and at every
-corner for psrr, except the model's. The whole-circuit
-runs of 7 of the 10 tester samples stop at a pulse edge (section 8), so their
-figures hold the three samples that ran.
+corner for psrr, except the model's. The offset range over ten samples at 0 C
+has a mean less three sigma of OR_SLOW mV at slow and OR_FAST mV at fast, so
+the 25 mV of input offset lies about four sigma inside it.
 
 ==============================================  ===============  =======  ==========
 Parameter                                       Range            Unit     Samples
@@ -164,7 +165,9 @@ the step. test passes a two-stage synchroniser, and a change of test never
 adds a pulse.
 
 Normal mode is test low. The tails carry 3.9 nA, which puts the high-pass
-corner at 1.58 to 1.65 kHz over the corners (section 4). The pulse comes every 256 clocks (5.12 us) and is one
+corner at HP_RANGE kHz over the corners (section 4). The output common mode
+lies within 5 mV of 0.6 vdd in normal and in test mode at tt (the whole
+benches). The pulse comes every 256 clocks (5.12 us) and is one
 clock wide.
 
 After an input burst that clips the output, the output returns to its
@@ -180,7 +183,10 @@ characterised.
 ----------------
 
 The curves are made by tools/datasheet.py (make datasheet) from the run
-folders of the CI run of commit 5e7ec75.
+folders of the CI run of commit 5e7ec75. They were not made again after the
+integrator preset, the nine-unit tail reference and the finer node shunts,
+which moved the 20 kHz gain by 0.01 dB and the high-pass corner by 0.03 kHz at
+tt (section 4).
 
 Figure 1 gives the differential gain against frequency at the three corners
 (ac bench).
@@ -206,7 +212,7 @@ step now comes at reset release, 160 us).
 pc_core, the gain stage with both servos, is drawn from the kit's own PCells
 and measures 562.6 by 119.2 um, 67,073 um2. It passes DRC and LVS, and the
 project's measurement of LU.b and the wide-metal spacing rules finds no
-violation (CI run of commit 5e7ec75, configuration pc_core). The input pair is a cross-quad with dummies, the shunt halves are
+violation (CI run of commit 934580c, configuration pc_core). The input pair is a cross-quad with dummies, the shunt halves are
 interleaved straight rppd segments with the vcm tap at their common centre,
 and the servos are mirror images, each with a common-centroid input pair
 and its Cc beside it, with the preset switch beside its first mirror.

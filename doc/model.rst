@@ -96,7 +96,7 @@ injector can shed, uA      19.0     18.4     19.6
 ------------------------
 
 The table gives the figures of the model bench at each corner in the CI run
-of commit 6209388, and the CPU time of a ``signoff sim`` of the model bench
+of commit 934580c, and the CPU time of a ``signoff sim`` of the model bench
 at each corner on commit dec189d, signoff's own preparation included. The rows hp_corner (0.4 to 2.5 kHz) and model_gain (at
 most 0.5 dB) judge the first two lines. The transistor gain is the 20 kHz
 gain of the extracted core with its loops closed, in the same bench.

@@ -51,7 +51,7 @@ mode.
 
 ## 2 Results
 
-The figures below are from the CI run of commit 6209388 on a clean clone
+The figures below are from the CI run of commit 934580c on a clean clone
 (`.ci/run`, 2026-12-25): SIGNOFF PASS for pc_core and SIGNOFF OPEN for
 purecouple, whose only open rows are the three divider crossing rows that
 stand out of reach. pc_core, the gain stage with both servos, is drawn, and
@@ -133,6 +133,8 @@ supply rejection of the tester's 10 kHz fit against the psrr bench.
 
 V_COMPARE_TABLE
 
+V_COMPARE_TEXT
+
 The model (model/purecouple_model.py) takes its parameters from block runs
 that its own bench makes at each corner on the extracted core, and its
 20 kHz gain lies within V_model_gain of the transistors' at every corner. Its
@@ -166,7 +168,7 @@ and holdb runs on its own track of the core's bus.
 The core measures 562.6 by 119.2 um, 67,073 um2, against the goal of
 0.1 mm2. DRC and LVS pass, and the project's own measurement of LU.b and the
 wide-metal spacing rules (layout/rules.py) finds no violation (CI run of
-commit 5e7ec75). `make gds` draws it, `make core` signs it off and
+commit 934580c). `make gds` draws it, `make core` signs it off and
 `make plot` remakes the picture. The planted layout fault drops the
 substrate ties below each servo's input pair and is caught by the LU.b row.
 
@@ -207,7 +209,7 @@ each configuration in signoff/ side by side, and prints signoff/pending.
 A typical tester run (power-up, 150 us of reset, 500 us of test mode and
 250 us of normal mode, 910 us in all) takes V_TESTER_TT s of transient
 analysis on one thread, as ngspice reports it, against a budget of 10
-minutes (CI run of commit 6209388). Test-mode pulses hold most of its time
+minutes (CI run of commit 934580c). Test-mode pulses hold most of its time
 points, since each edge of the level shifter is resolved in tens of steps.
 The whole CI run on a clean clone with an empty HOME took V_CI_TIME of wall
 time on 8 cores, against a target of 30 minutes, with no other job on the
