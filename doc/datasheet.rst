@@ -94,43 +94,50 @@ commit 934580c unless its note names another run.
 =========================================  =====  =====  =====  ====  =====================================
 Parameter                                  Min    Typ    Max    Unit  Run
 =========================================  =====  =====  =====  ====  =====================================
-Differential gain at 20 kHz                46.88  48.24  49.14  dB    ac, extracted
-Upper -3 dB frequency                      224.5  236.6  251.3  kHz   ac, extracted
-High-pass corner, transistors              1.58   1.65   1.65   kHz   ac, extracted
-High-pass corner, model                    1.6    1.66   1.66   kHz   model, extracted
-Model gain against the transistors         0.095  0.1    0.12   dB    model, extracted
-Passband peak over the 20 kHz gain         0.000  0.000  0.013  dB    ac, extracted
+Differential gain at 20 kHz                46.88  48.23  49.13  dB    ac, extracted
+Upper -3 dB frequency                      224.9  237.1  251.9  kHz   ac, extracted
+High-pass corner, transistors              1.63   1.68   1.68   kHz   ac, extracted
+High-pass corner, model                    1.60   1.66   1.66   kHz   model, extracted
+Model gain against the transistors         0.096  0.101  0.120  dB    model, extracted
+Passband peak over the 20 kHz gain         0.001  0.001  0.012  dB    ac, extracted
 Gain at 20 kHz, whole circuit              46.68  48.03  48.94  dB    tester
-Test-mode output offset                    1.81   2.12   2.89   uV    tester
-Analog supply current                             115.8         uA    tester, tt only
-PSRR at 10 kHz, worst of 10 samples        64.4   67.5   68.5   dB    psrr, offsets 0 and 25 mV either sign
-Supply rejection at 10 kHz, whole circuit  65.9   69.4   70.7   dB    tester
-Input noise, 1 to 100 kHz                  5.36   5.58   6.02   uV    noise, estimate
-Spur at the pulse rate, input-referred     0.016  0.017  0.027  uV    tester
-Gain change at 0.3 V peak                  0.083  0.083  0.73   %     swing
-Phase margin, normal and test mode         88.1   89.1   90     deg   loop
-Phase margin, reset mode                   46.6   48.1   50.9   deg   loop
-Settling in reset from either rail         46.1   54.8   66.3   us    startup
-Test-mode tail against 62.5 nA             -1.1   0.81   1.9    %     divider
-Normal-mode tail against 3.9 nA            0.35   1.2    2.1    %     divider
-Normal-mode tail ripple                    3.2    3.8    3.9    %     divider
+Test-mode output offset                    1.44   1.67   2.60   uV    tester
+Analog supply current                             124.0         uA    tester, tt only
+PSRR at 10 kHz, worst of 10 samples        64.9   68.3   69.3   dB    psrr, offsets 0 and 25 mV either sign
+Supply rejection at 10 kHz, whole circuit  66.5   69.7   70.9   dB    tester
+Input noise, 1 to 100 kHz                  5.35   5.58   6.02   uV    noise, estimate
+Spur at the pulse rate, input-referred     0.035  0.037  0.037  uV    tester
+Gain change at 0.3 V peak                  0.15   0.15   0.78   %     swing
+Output common mode against vcm, normal            2.14          mV    whole, tt only
+Output common mode against vcm, test              1.57          mV    whole_test, tt only
+Offset range of the injectors              41.3   44.3   49.4   mV    range
+Phase margin, normal and test mode         88.2   89.2   90.1   deg   loop
+Phase margin, reset mode                   45.0   47.1   50.8   deg   loop
+Settling in reset, railed or saturated     78.9   83.4   92.2   us    startup
+Preset window in a later reset             35.8   36.6   37.3   us    reset
+Preset switch open after reset starts      43.0   43.6   44.0   us    reset
+Test-mode tail against 62.5 nA             -1.11  0.81   1.88   %     divider
+Normal-mode tail against 3.9 nA            0.35   1.17   2.12   %     divider
+Normal-mode tail ripple                    3.17   3.82   3.89   %     divider
 Tail settling after reset, normal mode     18.3   18.3   19.9   us    divider
-Pulse width change through pc_lshift       0.006  0.006  0.024  ns    pulse
+Pulse width change through pc_lshift       0.006  0.006  0.025  ns    pulse
 Gap of phi and phib                        0.046  0.058  0.064  ns    pulse
 =========================================  =====  =====  =====  ====  =====================================
 
 The mismatch figures below are from the same run, at tt, and at every
 corner for psrr, except the model's. The offset range over ten samples at 0 C
-has a mean less three sigma of OR_SLOW mV at slow and OR_FAST mV at fast, so
-the 25 mV of input offset lies about four sigma inside it.
+has a mean less three sigma of 35.8 mV at slow and 36.1 mV at fast, so
+the 25 mV of input offset lies about nine sigma below the mean range.
 
 ==============================================  ===============  =======  ==========
 Parameter                                       Range            Unit     Samples
 ==============================================  ===============  =======  ==========
-Test-mode output offset                         0.63 to 2.01     mV       3 of 10
-Supply rejection at 10 kHz, whole circuit       68.6 to 69.6     dB       3 of 10
-Test-mode tail against 62.5 nA                  -2.7 to +4.5     %        10
-PSRR at 10 kHz, every corner                    64.4 to 71.3     dB       30
+Test-mode output offset                         0.35 to 8.89     mV       10
+Outputs from vcm in reset, pre-check            2.01 to 10.53    mV       10
+Gain at 20 kHz, whole circuit                   47.86 to 48.31   dB       10
+Supply rejection at 10 kHz, whole circuit       69.32 to 70.06   dB       10
+Test-mode tail against 62.5 nA                  -2.65 to 4.53    %        10
+PSRR at 10 kHz, every corner                    64.95 to 70.30   dB       30
 High-pass corner, model                         1.58 to 1.80     kHz      10
 ==============================================  ===============  =======  ==========
 
@@ -165,7 +172,7 @@ the step. test passes a two-stage synchroniser, and a change of test never
 adds a pulse.
 
 Normal mode is test low. The tails carry 3.9 nA, which puts the high-pass
-corner at HP_RANGE kHz over the corners (section 4). The output common mode
+corner at 1.63 to 1.68 kHz over the corners (section 4). The output common mode
 lies within 5 mV of 0.6 vdd in normal and in test mode at tt (the whole
 benches). The pulse comes every 256 clocks (5.12 us) and is one
 clock wide.

@@ -105,7 +105,7 @@ gain of the extracted core with its loops closed, in the same bench.
 Figure                              tt       slow     fast
 ==================================  =======  =======  =======
 fhp_hz, Hz                          1661     1636     1600
-gain_error_db, dB                   0.101    0.095    0.119
+gain_error_db, dB                   0.101    0.096    0.120
 gain_db, model, dB                  48.34    49.23    47.00
 transistor_gain_db, dB              48.24    49.14    46.88
 output_pole_hz, kHz                 240.3    221.6    264.1

@@ -64,21 +64,21 @@ psrr). The whole-circuit benches feed vdd through 1 ohm with 1 nF on the chip.
 
 | Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| gain | Differential gain at 20 kHz, 2 pF a side (extracted core) | at least 44 dB | V_gain | fast | met |
-| bandwidth | Upper -3 dB frequency, 2 pF a side (extracted core) | at least 150 kHz | V_bandwidth | slow | met |
-| stability | Servo phase margin, normal and test mode | at least 45 deg | V_stability | fast | met |
-| function_typ | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | V_function_typ | tt | met |
-| function | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | V_function | fast | met |
-| test_offset | Output offset 500 us after 20 mV, test mode | at most 25 mV | V_test_offset | V_test_offset_where | met |
-| test_offset_mc | The same, 10 mismatch samples | at most 25 mV | V_test_offset_mc | V_test_offset_mc_where | met |
-| supply_current | Analog supply current, normal mode | at most 200 uA | V_supply_current | tt | met |
-| psrr | Input-referred PSRR at 10 kHz, offsets 0 and 25 mV either sign | at least 46 dB | V_psrr | V_psrr_where | met |
-| noise | Input-referred noise, 1 to 100 kHz (estimate) | at most 15 uV | V_noise | fast | met (stretch) |
-| spur | Input-referred spur at the pulse rate | at most 100 uV | V_spur | V_spur_where | met (stretch) |
-| hp_corner | Normal-mode high-pass corner (model) | 0.4 to 2.5 kHz | V_hp_corner | fast | met |
-| model_gain | Model gain against the transistors | at most 0.5 dB | V_model_gain | fast | met |
+| gain | Differential gain at 20 kHz, 2 pF a side (extracted core) | at least 44 dB | 46.88 dB | fast | met |
+| bandwidth | Upper -3 dB frequency, 2 pF a side (extracted core) | at least 150 kHz | 224.9 kHz | slow | met |
+| stability | Servo phase margin, normal and test mode | at least 45 deg | 88.2 deg | fast | met |
+| function_typ | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | 48.03 dB | tt | met |
+| function | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | 46.68 dB | fast | met |
+| test_offset | Output offset 500 us after 20 mV, test mode | at most 25 mV | 0.0026 mV | fast | met |
+| test_offset_mc | The same, 10 mismatch samples | at most 25 mV | 8.89 mV | tt, sample 7 | met |
+| supply_current | Analog supply current, normal mode | at most 200 uA | 124.0 uA | tt | met |
+| psrr | Input-referred PSRR at 10 kHz, offsets 0 and 25 mV either sign | at least 46 dB | 64.9 dB | fast, sample 2 | met |
+| noise | Input-referred noise, 1 to 100 kHz (estimate) | at most 15 uV | 6.02 uV | fast | met (stretch) |
+| spur | Input-referred spur at the pulse rate | at most 100 uV | 0.037 uV | tt | met (stretch) |
+| hp_corner | Normal-mode high-pass corner (model) | 0.4 to 2.5 kHz | 1.60 kHz | fast | met |
+| model_gain | Model gain against the transistors | at most 0.5 dB | 0.12 dB | fast | met |
 | logic_bench, logic_reset | Failures of the self-checking testbench, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
-| logic_setup, logic_hold | Worst slack at slow and fast Liberty, 5% derate | at least 0 ns | V_logic_slack | flow | met |
+| logic_setup, logic_hold | Worst slack at slow and fast Liberty, 5% derate | at least 0 ns | 14.9 ns, 0.11 ns | flow | met |
 | logic_route | Violations after detailed routing | 0 | 0 | flow | met |
 
 The project adds rows for the block budgets, the review cases and the
@@ -88,35 +88,35 @@ Design failures.
 
 | Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| stability_reset | Servo phase margin with the 1 uA reset tail | at least 30 deg | V_stability_reset | slow | met |
-| passband_peak | Passband peak over the 20 kHz gain | at most 0.1 dB | V_passband_peak | slow | met |
-| swing | Gain change at 0.3 V peak, 30 mV offset | at most 1% | V_swing | fast | met |
-| precheck | Outputs from vcm in reset, before the offset step | at most 5 mV | V_precheck | V_precheck_where | met |
-| precheck_mc | The same, 10 mismatch samples | at most 15 mV | V_precheck_mc | V_precheck_mc_where | met |
-| supply_rejection | Input-referred rejection of 10 mV at 10 kHz on vdd, whole circuit | at least 46 dB | V_supply_rejection | fast | met |
-| supply_rejection_mc | The same, 10 mismatch samples | at least 46 dB | V_supply_rejection_mc | V_supply_rejection_mc_where | met |
+| stability_reset | Servo phase margin with the 1 uA reset tail | at least 30 deg | 45.0 deg | slow | met |
+| passband_peak | Passband peak over the 20 kHz gain | at most 0.1 dB | 0.012 dB | slow | met |
+| swing | Gain change at 0.3 V peak, 30 mV offset | at most 1% | 0.78% | fast | met |
+| precheck | Outputs from vcm in reset, before the offset step | at most 5 mV | 3.07 mV | fast | met |
+| precheck_mc | The same, 10 mismatch samples | at most 15 mV | 10.53 mV | tt, sample 7 | met |
+| supply_rejection | Input-referred rejection of 10 mV at 10 kHz on vdd, whole circuit | at least 46 dB | 66.5 dB | fast | met |
+| supply_rejection_mc | The same, 10 mismatch samples | at least 46 dB | 69.3 dB | tt, sample 8 | met |
 | supply_gain, supply_offset | Gain and test-mode offset with vdd through 1 ohm and 1 nF | 44 dB, 25 mV | the tester's | | met |
-| supply_gain_mc, _offset_mc | The same, 10 mismatch samples | 44 dB, 25 mV | V_supply_gain_mc, V_test_offset_mc | tt | met |
-| whole_gain | Normal-mode gain, 20 mV offset from power-up (make typ) | at least 44 dB | V_whole_gain | tt | met |
-| whole_offset, whole_test_offset | Differential offset before the tone, normal and test mode | at most 5 mV | V_whole_offsets | tt | met |
-| whole_common_mode, whole_test_common_mode | Output common mode against vcm, normal and test mode | at most 5 mV | V_whole_cms | tt | met |
-| offset_range | Input offset of either sign that the injectors take up | at least 25 mV | V_offset_range | slow | met |
-| offset_range_mc | The same, mean less three sigma of 10 samples at 0 C | at least 30 mV | V_offset_range_mc | slow | met |
-| startup | Settling in reset from an integrator railed low or high or saturated | at most 150 us | V_startup | slow | met |
-| reset_preset_off | Lowest holdb outside reset, against vdd | at least 95% | V_reset_preset_off | slow | met |
-| reset_preset_window, reset_preset_close | Preset window in a later reset, switch open after reset starts | at least 25 us, at most 60 us | V_reset_preset | slow, fast | met |
-| *_op_outputs, *_op_drift | Outputs from vcm and servo drift at the operating point of ac, loop, psrr, noise and swing | 5 mV (15 mV psrr), 1 V/s | V_op | V_op_where | met |
+| supply_gain_mc, _offset_mc | The same, 10 mismatch samples | 44 dB, 25 mV | 47.86 dB, 8.89 mV | tt | met |
+| whole_gain | Normal-mode gain, 20 mV offset from power-up (make typ) | at least 44 dB | 48.03 dB | tt | met |
+| whole_offset, whole_test_offset | Differential offset before the tone, normal and test mode | at most 5 mV | 0.9 uV, 0.9 uV | tt | met |
+| whole_common_mode, whole_test_common_mode | Output common mode against vcm, normal and test mode | at most 5 mV | 2.14 mV, 1.57 mV | tt | met |
+| offset_range | Input offset of either sign that the injectors take up | at least 25 mV | 41.3 mV | slow | met |
+| offset_range_mc | The same, mean less three sigma of 10 samples at 0 C | at least 30 mV | 35.8 mV | slow | met |
+| startup | Settling in reset from an integrator railed low or high or saturated | at most 150 us | 92.2 us | slow | met |
+| reset_preset_off | Lowest holdb outside reset, against vdd | at least 95% | 98.3% | slow | met |
+| reset_preset_window, reset_preset_close | Preset window in a later reset, switch open after reset starts | at least 25 us, at most 60 us | 35.8 us, 44.0 us | slow, fast | met |
+| *_op_outputs, *_op_drift | Outputs from vcm and servo drift at the operating point of ac, loop, psrr, noise and swing | 5 mV (15 mV psrr), 1 V/s | 3.08 mV (loop), 11.72 mV (psrr), 0.011 V/s (noise) | every corner | met |
 | divider_test, divider_normal | Test and normal-mode tail against D x 1 uA | within 15% | +2.1% | fast | met |
 | divider_mc | Test-mode tail, 10 mismatch samples | within 15% | +4.5% | tt, sample 2 | met |
 | divider_ripple | Peak ripple of a normal-mode tail | at most 5% | 3.9% | fast | met |
 | divider_settle_test | Tail settling after reset, test mode | at most 20 us | 17.8 us | slow | met |
 | divider_settle_normal | Tail settling after reset, normal mode | at most 20 us | 19.9 us | slow | met |
 | divider_*_crossing | The divider rows at slow and fast with 0 C and 70 C | as above | 6.85%, 20.6 us, 26.6 us | fast 0 C, slow 70 C | out of reach, pending |
-| stability_crossing, stability_reset_crossing | Phase margins at tt and slow with 3.6 V | 45, 30 deg | V_stab_cross | tt, slow | met |
-| pulse_width | Pulse width change through pc_lshift | at most 0.5 ns | V_pulse_width | slow | met |
-| pulse_skew_rise, _fall | Gap between phi and phib | at most 0.3 ns | V_pulse_skew | fast | met |
+| stability_crossing, stability_reset_crossing | Phase margins at tt and slow with 3.6 V | 45, 30 deg | 89.2, 44.1 deg | tt, slow | met |
+| pulse_width | Pulse width change through pc_lshift | at most 0.5 ns | 0.025 ns | slow | met |
+| pulse_skew_rise, _fall | Gap between phi and phib | at most 0.3 ns | 0.064 ns | fast | met |
 | pulse_reset | Pulse high through reset | high | high | every corner | met |
-| junction_area | Drain capacitance with computed junction areas | at least 3.5 fF | V_junction | fast | met |
+| junction_area | Drain capacitance with computed junction areas | at least 3.5 fF | 4.05 fF | fast | met |
 | layout_lu_b, layout_*_space | LU.b and wide-metal spacing violations (pc_core) | 0 | 0 | layout | met |
 
 Every mismatch sample of the tester runs its whole sequence since the logic's
@@ -131,13 +131,20 @@ corrected and the pulse running, and the ac bench's from the small-signal
 response of the core. The table below compares them at each corner, with the
 supply rejection of the tester's 10 kHz fit against the psrr bench.
 
-V_COMPARE_TABLE
+| Corner | Tester gain at 20 kHz | ac gain at 20 kHz | Difference | Tester supply rejection | psrr, worst of 10 samples |
+|---|---|---|---|---|---|
+| tt | 48.03 dB | 48.23 dB | -0.20 dB | 69.7 dB | 68.3 dB |
+| slow | 48.94 dB | 49.13 dB | -0.18 dB | 70.9 dB | 69.3 dB |
+| fast | 46.68 dB | 46.88 dB | -0.20 dB | 66.5 dB | 64.9 dB |
 
-V_COMPARE_TEXT
+The tester reads 0.18 to 0.20 dB below the ac bench at every corner.
+Its supply rejection lies 1.4 to 1.6 dB above the psrr bench's worst sample at
+each corner, so the clocked circuit shows no difference of more than 10 dB
+from the small-signal figure.
 
 The model (model/purecouple_model.py) takes its parameters from block runs
 that its own bench makes at each corner on the extracted core, and its
-20 kHz gain lies within V_model_gain of the transistors' at every corner. Its
+20 kHz gain lies within 0.12 dB of the transistors' at every corner. Its
 equations, parameters and the records too long for CI (gain over the
 corners, the high-pass corner over ten mismatch samples, test-mode settling
 against offset, the offset range against the range bench) are in
@@ -207,18 +214,35 @@ each configuration in signoff/ side by side, and prints signoff/pending.
 ## 5 Run time
 
 A typical tester run (power-up, 150 us of reset, 500 us of test mode and
-250 us of normal mode, 910 us in all) takes V_TESTER_TT s of transient
+250 us of normal mode, 910 us in all) takes 574 s of transient
 analysis on one thread, as ngspice reports it, against a budget of 10
 minutes (CI run of commit 934580c). Test-mode pulses hold most of its time
 points, since each edge of the level shifter is resolved in tens of steps.
-The whole CI run on a clean clone with an empty HOME took V_CI_TIME of wall
+The whole CI run on a clean clone with an empty HOME took 27 min 4 s of wall
 time on 8 cores, against a target of 30 minutes, with no other job on the
 machine. The table gives the run time of each bench in that run, summed
 over its runs, as tools/run_times.py reads it from the run folders. The runs
 went side by side on the 8 cores, so a run's time is its wall time beside
 seven others, and the command benches (logic, flow, model) are not in it.
 
-V_RUNTIME_TABLE
+| Bench | Runs | Run time, min | Longest run, min | Share |
+|---|---|---|---|---|
+| tester | 13 | 116.2 | 9.6 | 62% |
+| psrr | 30 | 28.8 | 1.1 | 15% |
+| range | 23 | 8.1 | 0.4 | 4% |
+| loop | 5 | 6.3 | 1.4 | 3% |
+| whole_test | 1 | 5.9 | 5.9 | 3% |
+| divider | 17 | 4.8 | 0.4 | 3% |
+| ac | 9 | 3.9 | 0.6 | 2% |
+| whole | 1 | 3.8 | 3.8 | 2% |
+| faults | 5 | 3.2 | 1.6 | 2% |
+| reset | 6 | 3.0 | 0.5 | 2% |
+| swing | 3 | 1.9 | 0.7 | 1% |
+| noise | 3 | 1.2 | 0.4 | 1% |
+| startup | 3 | 0.7 | 0.3 | 0% |
+| pulse | 3 | 0.4 | 0.1 | 0% |
+| junction | 3 | 0.0 | 0.0 | 0% |
+| all | 125 | 188.3 | 9.6 | 100% |
 
 The tester's thirteen runs (three corners and ten mismatch samples) hold
 most of it. Two changes cut its cost without a change of tolerance or a
@@ -229,10 +253,8 @@ after release. A longer step limit under a longer logic delay (19 ns under
 21.5 ns) took a quarter of the time points out of a tester run, but stopped
 one mismatch sample in the supply ramp, so the decks keep 10 ns (Design
 failures, section 3). The first CI run with every mismatch sample running
-through, on commit 32d8953 before these changes, took 40 min 27 s. The CI
-run is therefore over its 30 minute target: the tester alone needs about 170
-minutes of run time on 8 cores, and a shorter run would need fewer mismatch
-samples or a shorter test sequence than the specification's.
+through, on commit 32d8953 before these changes and with other simulations
+beside it on the machine, took 40 min 27 s.
 
 V_RELEASE
 
