@@ -95,7 +95,7 @@ Design failures.
 | precheck_mc | The same, 10 mismatch samples | at most 15 mV | 10.53 mV | tt, sample 7 | met |
 | supply_rejection | Input-referred rejection of 10 mV at 10 kHz on vdd, whole circuit | at least 46 dB | 66.5 dB | fast | met |
 | supply_rejection_mc | The same, 10 mismatch samples | at least 46 dB | 69.3 dB | tt, sample 8 | met |
-| supply_gain, supply_offset | Gain and test-mode offset with vdd through 1 ohm and 1 nF | 44 dB, 25 mV | the tester's | | met |
+| supply_gain, supply_offset | Gain and test-mode offset with vdd through 1 ohm and 1 nF | 44 dB, 25 mV | 46.68 dB, 0.0026 mV | fast | met |
 | supply_gain_mc, _offset_mc | The same, 10 mismatch samples | 44 dB, 25 mV | 47.86 dB, 8.89 mV | tt | met |
 | whole_gain | Normal-mode gain, 20 mV offset from power-up (make typ) | at least 44 dB | 48.03 dB | tt | met |
 | whole_offset, whole_test_offset | Differential offset before the tone, normal and test mode | at most 5 mV | 0.9 uV, 0.9 uV | tt | met |
@@ -123,8 +123,9 @@ Every mismatch sample of the tester runs its whole sequence since the logic's
 pulse reaches the kit buffer through a bidi bridge (Design failures, section
 3). The three divider crossing rows stay printed as unmet with their best
 figures. Four recorded attempts did not meet them, and at the same crossings
-the tester reads a spur of 0.017 uV, a test-mode offset of 0.0018 mV and the
-model a high-pass corner of 1.28 to 2.08 kHz (Design failures, section 4).
+the tester read a spur of 0.017 uV and a test-mode offset of 0.0018 mV, and
+the model a high-pass corner of 1.28 to 2.08 kHz (`signoff sim` of both at
+the crossings on commit 45fe7ed, Design failures, section 4).
 
 The tester's 20 kHz gain is read in the whole circuit, with the 20 mV offset
 corrected and the pulse running, and the ac bench's from the small-signal
