@@ -257,7 +257,13 @@ failures, section 3). The first CI run with every mismatch sample running
 through, on commit 32d8953 before these changes and with other simulations
 beside it on the machine, took 40 min 27 s.
 
-V_RELEASE
+`signoff run --release` was run once outside CI on each configuration, on
+the work tree of commit 934580c with the lock beside it. pc_core ended SIGNOFF
+PASS, with DRC, LVS, extraction, its rows, the lock and its layout fault
+passed. purecouple ended SIGNOFF OPEN: 63 of 66 row items passed, the lock and
+the four planted faults passed, and the three open items are the divider
+crossing rows, which the release accepts as out of reach with their four
+recorded attempts. Only SIGNOFF PASS is signed off, so purecouple is not.
 
 ## 6 Documents
 
