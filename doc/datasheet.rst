@@ -153,7 +153,8 @@ hold slack at the slow and fast corners with a 5% derate.
 Reset is the start-up mode. While rst_n is low, pc_pulse holds the pulse
 high, both servo tails carry the whole 1 uA copy, and the servo loops close
 within tens of microseconds. pc_reset times how long the pulse has been high
-and, from about 4 us to about 43 us into reset, joins each servo's output to
+and, from about 4 us to about 43 us into reset (reset bench, CI run of
+commit 934580c), joins each servo's output to
 its second-stage input, so that a Miller capacitor left charged by an
 overload, an offset beyond the range or a late sensor bias starts again from
 no charge. The servos then slew to their working point and settle on the
@@ -174,7 +175,7 @@ adds a pulse.
 Normal mode is test low. The tails carry 3.9 nA, which puts the high-pass
 corner at 1.63 to 1.68 kHz over the corners (section 4). The output common mode
 lies within 5 mV of 0.6 vdd in normal and in test mode at tt (the whole
-benches). The pulse comes every 256 clocks (5.12 us) and is one
+benches, 2.14 and 1.57 mV in the CI run of commit 934580c). The pulse comes every 256 clocks (5.12 us) and is one
 clock wide.
 
 After an input burst that clips the output, the output returns to its

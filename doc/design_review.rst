@@ -236,7 +236,8 @@ the fix or the reason for none, and the test or run that covers it. Runs are
        about 4 us to about 43 us after the pulse goes high, and the servo
        slews its working charge itself before release (Design failures,
        section 12).
-     - row startup at every corner (CI), 78.8 to 92.2 us; rows
+     - row startup at every corner, 78.9 to 92.2 us in the CI run of commit
+       934580c; rows
        reset_preset_off, reset_preset_window and reset_preset_close (CI).
    * - DR17
      - The injector's standing current is the difference of half the tail,
@@ -246,7 +247,8 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - serious
      - The tail's reference diode and its feed are nine-unit arrays of the
        fingers that copy them (Design failures, section 10), for 8 uA more
-       supply current. Mean less three sigma is then 35.8 and 36.1 mV.
+       supply current. Mean less three sigma is then 35.8 and 36.1 mV (CI run
+       of commit 934580c).
      - rows offset_range (every corner) and offset_range_mc (slow and fast
        at 0 C, ten samples, 3 sigma) (CI).
    * - S1

@@ -325,8 +325,18 @@ to 345 us). The same sample runs through with the former servo and stops
 with the new mirrors alone (scratch reruns to 420 us). With the wire load
 at x set to 5.01 fF in place of 5 fF, sample 7 runs past 345 us (scratch
 rerun), so the stop follows the time-step sequence rather than the circuit.
-The rows test_offset_mc and precheck_mc have no value for those two samples
-until the cause of section 3 is found.
+The cause was the dac bridge (section 3), and since the bidi bridge every
+sample runs through (CI run of commit 934580c).
+
+The swing row later read 1.012% at fast against its 1% (CI run of commit
+32d8953), after the integrator preset and the nine-unit tail reference had
+moved the fast figure from 0.73% to 0.56% and the tt figure from 0.08% to
+0.41% on their own branches. Reruns of the swing deck at reltol 1e-4 read
+0.797 to 0.798% at fast and 0.153 to 0.161% at tt before and after the
+preset (scratch runs), so the spread came from the transient's error at the
+default reltol, which compares a transient gain with an ac one. The swing
+bench now runs at reltol 1e-4 and reads 0.78% at fast (CI run of commit
+934580c).
 
 6 Divider tails 13% high
 ------------------------

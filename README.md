@@ -40,7 +40,8 @@ The top level `purecouple` (blocks/purecouple.spice) has the ports below.
 
 Reset is the start-up mode. While rst_n is low the pulse stays high and both
 servo tails carry 1 uA. pc_reset times how long the pulse has been high. From
-about 4 us to about 43 us into reset it closes a switch across each servo's
+about 4 us to about 43 us into reset (reset bench, CI run of commit
+934580c) it closes a switch across each servo's
 Miller capacitor, so that an integrator left railed or saturated starts again
 from no charge, and the servos then settle the outputs at vcm on their own
 reset loop before release. Every reset, at power-up and later, must be held
