@@ -12,7 +12,7 @@
 .param t_free     = 200u
 * With 0.5 us steps one saturated run at tt stopped with a time step too
 * small at vdd during the ramp, as the detect timer's first inverter began
-* to switch (Design failures, section 10).
+* to switch (Design failures, section 12).
 .param t_step_max = 0.25u
 .param cload      = 2p
 
