@@ -12,6 +12,8 @@ CORE_SCHEMATIC := blocks/pc_core.spice blocks/pc_gain.spice blocks/pc_servo.spic
 RUN     ?= the work tree
 MODE    ?= normal
 VVP     := build/logic/pc_pulse.vvp
+CHAIN_VVP := build/logic/pc_pulse_chain.vvp
+CHAIN_STRETCH := 12500
 SOURCES := logic/pc_pulse.sv logic/pc_pulse_cosim.sv
 
 ifeq ($(MODE),normal)
@@ -86,11 +88,16 @@ crossings: logic extracted
 	$(PYTHON) tools/crossings.py --run-name "$(RUN)"
 
 # ---- logic ---------------------------------------------------------------------
-logic: $(VVP)
+# purecouple keeps the RTL's reset stretch of 7,500 clocks, the chain's is longer.
+logic: $(VVP) $(CHAIN_VVP)
 
 $(VVP): $(SOURCES)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s pc_pulse_cosim $(SOURCES)
+
+$(CHAIN_VVP): $(SOURCES)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s pc_pulse_cosim -P pc_pulse_cosim.STRETCH=$(CHAIN_STRETCH) $(SOURCES)
 
 # ---- stock OpenROAD flow of the logic ------------------------------------------
 flow:

@@ -12,6 +12,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL  = ROOT / "logic" / "pc_pulse.sv"
 
+# Reset stretch in clocks of each configuration; every bench runs at each.
+STRETCHES = [
+    ("purecouple",        7500),
+    ("purecouple_chain", 12500),
+]
+
 # Rows of (top module, printed figure, summary line with its count and figure).
 BENCHES = [
     ("pc_pulse_bench", "failures",
@@ -32,7 +38,7 @@ def summary(text, pattern, top):
     count, figure = (int(value) for value in found[0])
     if count == 0:
         raise BenchError(f"{top}: nothing was checked")
-    return figure
+    return count, figure
 
 
 def run(command, log):
@@ -47,18 +53,20 @@ def run(command, log):
     return result.stdout
 
 
-def bench(top, pattern, rtl, work):
+def bench(top, pattern, rtl, work, stretch):
     source = ROOT / "benches" / f"{top}.sv"
-    image = work / f"{top}.vvp"
+    image = work / f"{top}_{stretch}.vvp"
     for path in (rtl, source):
         if not path.is_file():
             raise BenchError(f"{path}: no such file")
 
-    run(["iverilog", "-g2012", "-o", str(image), "-s", top, str(rtl), str(source)],
-        work / f"{top}.compile.log")
-    text = run(["vvp", "-n", str(image)], work / f"{top}.log")
+    run(["iverilog", "-g2012", "-o", str(image), "-s", top, f"-P{top}.STRETCH={stretch}",
+         str(rtl), str(source)],
+        work / f"{top}_{stretch}.compile.log")
+    text = run(["vvp", "-n", str(image)], work / f"{top}_{stretch}.log")
     reports = [line for line in text.splitlines() if line.startswith(("FAIL ", "UNKNOWN "))]
-    return summary(text, pattern, top), reports
+    count, figure = summary(text, pattern, f"{top} at stretch {stretch}")
+    return count, figure, reports
 
 
 def main(argv=None):
@@ -69,18 +77,22 @@ def main(argv=None):
     args = parser.parse_args(argv)
     args.work.mkdir(parents=True, exist_ok=True)
 
-    # figures are printed only once both benches have run
-    figures = []
+    # figures are printed only once every bench has run at every stretch
+    lines = []
+    figures = {name: 0 for _, name, _ in BENCHES}
     try:
         for top, name, pattern in BENCHES:
-            value, reports = bench(top, pattern, args.rtl.resolve(), args.work.resolve())
-            figures.append((name, value, reports))
+            for config, stretch in STRETCHES:
+                count, value, reports = bench(top, pattern, args.rtl.resolve(), args.work.resolve(), stretch)
+                lines += [f"{line} (stretch {stretch})" for line in reports]
+                lines.append(f"{top} at stretch {stretch} ({config}): {value} {name}, {count} checked")
+                figures[name] += value
     except BenchError as error:
         sys.exit(f"logic: {error}")
 
-    for name, value, reports in figures:
-        for line in reports:
-            print(line)
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
         print(f"{name} = {value}")
 
 

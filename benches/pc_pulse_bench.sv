@@ -3,13 +3,17 @@
 // -----------------------------------------------------------------------------
 `timescale 1ns/1ps
 
-module pc_pulse_bench;
+module pc_pulse_bench #(
+    parameter int STRETCH = 7500
+);
 
-    localparam int NORMAL_PERIOD = 256;
-    localparam int TEST_PERIOD   = 16;
-    localparam int SETTLE        = 2 * NORMAL_PERIOD + 8;
-    localparam int RANDOM_STEPS  = 3000;
-    localparam int MAX_REPORTS   = 20;
+    localparam int  NORMAL_PERIOD = 256;
+    localparam int  TEST_PERIOD   = 16;
+    localparam int  SETTLE        = 2 * NORMAL_PERIOD + 8;
+    localparam int  RANDOM_STEPS  = 3000;
+    localparam int  LONG_RESET    = 20000;
+    localparam int  MAX_REPORTS   = 20;
+    localparam real CLOCK_NS      = 20.0;
 
     logic clk   = 1'b0;
     logic rst_n = 1'b0;
@@ -20,9 +24,9 @@ module pc_pulse_bench;
     int checked  = 0;
     int seed     = 20261225;
 
-    pc_pulse dut (.clk(clk), .rst_n(rst_n), .test(test), .pulse(pulse));
+    pc_pulse #(.STRETCH(STRETCH)) dut (.clk(clk), .rst_n(rst_n), .test(test), .pulse(pulse));
 
-    always #10 clk = ~clk;
+    always #(CLOCK_NS / 2) clk = ~clk;
 
     function automatic int period(input logic level);
         return level ? TEST_PERIOD : NORMAL_PERIOD;
@@ -31,8 +35,10 @@ module pc_pulse_bench;
     // =========================================================================
     // Reference model
     // =========================================================================
-    // Edges are counted from reset release. The level that selects the period
-    // at edge e is test as it was sampled at edge e-2, and low before that.
+    // Edges are counted from reset release. The pulse is high through the
+    // first STRETCH edges, and the period count starts at the edge after them.
+    // The level that selects the period at edge e is test as it was sampled at
+    // edge e-2, and low before that.
 
     int   edges      = 0;
     int   changed_at = 0;
@@ -55,7 +61,10 @@ module pc_pulse_bench;
                 changed_at = edges;
             end
 
-            expected = (edges - 1) % period(level) == period(level) - 1;
+            if (edges <= STRETCH)
+                expected = 1'b1;
+            else
+                expected = (edges - STRETCH - 1) % period(level) == period(level) - 1;
         end
 
     // =========================================================================
@@ -84,12 +93,14 @@ module pc_pulse_bench;
         end else begin
             checked++;
             if (pulse !== expected) fail($sformatf("pulse %b, model %b", pulse, expected));
-            if (expected) model_pulses++;
 
-            if (pulse === 1'b1) begin
-                dut_pulses++;
-                if (last_pulse > 0) check_spacing(edges - last_pulse);
-                last_pulse = edges;
+            if (edges > STRETCH) begin
+                if (expected) model_pulses++;
+                if (pulse === 1'b1) begin
+                    dut_pulses++;
+                    if (last_pulse > 0) check_spacing(edges - last_pulse);
+                    last_pulse = edges;
+                end
             end
         end
 
@@ -112,6 +123,48 @@ module pc_pulse_bench;
         model_pulses = 0;
     endtask
 
+    // ---- reset stretch ------------------------------------------------------
+    // Timed from the rst_n edge itself, apart from the model: the first fall
+    // of the pulse after a release comes at edge STRETCH+1, between STRETCH
+    // and STRETCH+1 clock periods later.
+    realtime released_at = 0.0;
+    realtime high        = 0.0;
+    logic    stretching  = 1'b0;
+    int      releases    = 0;
+    int      restarts    = 0;
+    int      stretches   = 0;
+
+    always @(posedge rst_n) begin
+        released_at = $realtime;
+        stretching  = 1'b1;
+        releases++;
+    end
+
+    always @(negedge rst_n)
+        if (stretching) begin
+            stretching = 1'b0;
+            restarts++;
+        end
+
+    always @(negedge pulse)
+        if (stretching) begin
+            high       = $realtime - released_at;
+            stretching = 1'b0;
+            stretches++;
+            $display("stretch %0d: pulse fell at edge %0d, %0.3f ns after rst_n rose",
+                     STRETCH, edges, high);
+            if (edges != STRETCH + 1)
+                fail($sformatf("stretch ended at edge %0d, not %0d", edges, STRETCH + 1));
+            if (high <= STRETCH * CLOCK_NS || high > (STRETCH + 1) * CLOCK_NS)
+                fail($sformatf("stretch of %0.3f ns", high));
+        end
+
+    task automatic close_stretches(input string name);
+        if (stretches + restarts != releases || stretching)
+            fail($sformatf("%s: %0d releases, %0d stretches ended, %0d restarted",
+                           name, releases, stretches, restarts));
+    endtask
+
     // =========================================================================
     // Stimulus
     // =========================================================================
@@ -124,8 +177,24 @@ module pc_pulse_bench;
 
     task automatic at_phase(input int phase);
         @(negedge clk);
-        while (edges % NORMAL_PERIOD != phase) @(negedge clk);
+        while ((edges - STRETCH) % NORMAL_PERIOD != phase) @(negedge clk);
         #2;
+    endtask
+
+    task automatic reset_for(input int low, input string name);
+        rst_n = 1'b0;
+        clocks(low);
+        rst_n = 1'b1;
+        clocks(STRETCH + SETTLE);
+        close_window(name);
+        close_stretches(name);
+    endtask
+
+    task automatic restart_after(input int high);
+        rst_n = 1'b0;
+        clocks(1);
+        rst_n = 1'b1;
+        clocks(high);
     endtask
 
     initial begin
@@ -134,8 +203,9 @@ module pc_pulse_bench;
         rst_n = 1'b1;
 
         // steady normal and test modes
-        clocks(3 * NORMAL_PERIOD);
+        clocks(STRETCH + 3 * NORMAL_PERIOD);
         close_window("normal mode");
+        close_stretches("first reset");
         test = 1'b1;
         clocks(3 * NORMAL_PERIOD);
         close_window("test mode");
@@ -164,14 +234,38 @@ module pc_pulse_bench;
         clocks(SETTLE);
         close_window("random toggling");
 
+        // resets of one clock, 1 us and longer than any stretch
+        test = 1'b0;
+        clocks(SETTLE);
+        close_window("before the short resets");
+        reset_for(1, "one-clock reset");
+        reset_for(50, "1 us reset");
+        reset_for(LONG_RESET, "long reset");
+
+        // a glitch of 3 ns between edges
+        @(posedge clk);
+        #3 rst_n = 1'b0;
+        #3 rst_n = 1'b1;
+        clocks(STRETCH + SETTLE);
+        close_window("3 ns reset");
+        close_stretches("3 ns reset");
+
+        // reset asserted again one clock, half the stretch and the whole
+        // stretch after release, before the pulse falls
+        restart_after(1);
+        restart_after(STRETCH / 2);
+        restart_after(STRETCH);
+        reset_for(1, "reset during the stretch");
+
         // reset asserted between edges in test mode
         test = 1'b1;
         @(posedge clk);
         #3 rst_n = 1'b0;
         clocks(5);
         rst_n = 1'b1;
-        clocks(SETTLE);
+        clocks(STRETCH + SETTLE);
         close_window("reset in test mode");
+        close_stretches("reset in test mode");
 
         $display("bench done: %0d edges checked, %0d failures", checked, failures);
         $finish;

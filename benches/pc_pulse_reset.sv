@@ -3,7 +3,9 @@
 // -----------------------------------------------------------------------------
 `timescale 1ns/1ps
 
-module pc_pulse_reset;
+module pc_pulse_reset #(
+    parameter int STRETCH = 7500
+);
 
     localparam int MAX_REPORTS = 20;
 
@@ -15,7 +17,7 @@ module pc_pulse_reset;
     int samples = 0;
     int unknown = 0;
 
-    pc_pulse dut (.clk(clk), .rst_n(rst_n), .test(test), .pulse(pulse));
+    pc_pulse #(.STRETCH(STRETCH)) dut (.clk(clk), .rst_n(rst_n), .test(test), .pulse(pulse));
 
     // ---- output sampler -----------------------------------------------------
     // Reset is asserted at time zero as at power-up, so every sample from
@@ -54,7 +56,7 @@ module pc_pulse_reset;
         clocks(10);
         test  = 1'b0;
         rst_n = 1'b1;
-        clocks(300);
+        clocks(STRETCH + 300);
         test = 1'b1;
         clocks(300);
 
@@ -65,7 +67,7 @@ module pc_pulse_reset;
         clocks(10);
         test  = 1'b1;
         rst_n = 1'b1;
-        clocks(300);
+        clocks(STRETCH + 300);
 
         $display("reset done: %0d samples, %0d unknown outputs", samples, unknown);
         $finish;

@@ -158,12 +158,14 @@ commit 934580c), joins each servo's output to
 its second-stage input, so that a Miller capacitor left charged by an
 overload, an offset beyond the range or a late sensor bias starts again from
 no charge. The servos then slew to their working point and settle on the
-reset loop. Every reset, at power-up and later, must be held for at least
-150 us after the supplies and the reference are valid. A shorter reset
-asserted while the part runs empties the integrators without leaving them
-time to settle: after a 20 us reset from normal mode the outputs stood
-1.12 V below vcm 600 us after release (a scratch run at tt with a 10 ns
-step).
+reset loop. rst_n must stay low until the supplies and the reference are
+valid. pc_pulse then holds the pulse high for 7,500 clocks (150 us at
+50 MHz) after rst_n rises, so every reset lasts at least 150 us however short
+rst_n's low time, down to a glitch that reaches the flops, and an rst_n that
+falls again during the stretch starts it over. After the stretch the first
+pulse follows 256 clocks later in normal mode, or 16 in test mode. Without
+the stretch, a 20 us reset from normal mode left the outputs 1.12 V below vcm
+600 us after release (a scratch run at tt with a 10 ns step).
 
 Test mode follows reset while test is high. The tails carry 62.5 nA, and
 the loops remove an input offset of up to 25 mV quickly enough for a
@@ -241,5 +243,6 @@ reason, and the others lie outside the specification's rows.
 - pc_bias, pc_divider, pc_lshift and pc_reset are not drawn, pc_pulse is
   placed and routed by the flow apart from the analog layout, and the whole
   circuit is not extracted as one.
-- A reset shorter than 150 us is not caught by the design: the logic does not
-  stretch it (section 5).
+- The reset stretch is shown in the logic's testbench only. No whole-circuit
+  run has yet started from settled normal mode with a short reset and the
+  stretch (section 5).

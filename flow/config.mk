@@ -20,7 +20,7 @@ export HOLD_SLACK_MARGIN  = 0.1
 
 # ---- floorplan ---------------------------------------------------------------
 # The stock grid's TopMetal straps need about 54 um of core each way, so the
-# core is 126 sites by 16 rows although the cells fill only a fifth of it. The
+# core is 126 sites by 16 rows although the cells fill only half of it. The
 # die leaves 17.5 um round it for the supply ring.
 export DIE_AREA           = 0 0 96.0 97.2
 export CORE_AREA          = 17.76 18.9 78.24 79.38

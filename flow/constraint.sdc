@@ -21,9 +21,11 @@ set_output_delay -max 4.0 -clock clk [get_ports pulse]
 set_output_delay -min 0.0 -clock clk [get_ports pulse]
 
 # ---- asynchronous inputs -----------------------------------------------------
-# test enters through the two-flop synchroniser, and a reset release in any
-# cycle only shifts the phase of the free-running count. Both keep a one-period
-# bound from the pin and no hold check.
+# test enters through the two-flop synchroniser. At the first edge after a
+# reset release, each flop outside the synchroniser but the stretch counter's
+# lowest bit loads its reset value again, so a release in any cycle moves the
+# end of the stretch by one clock at most. Both keep a one-period bound from
+# the pin and no hold check.
 set_max_delay $clk_period -ignore_clock_latency -from [get_ports {test rst_n}]
 set_false_path -hold -from [get_ports {test rst_n}]
 

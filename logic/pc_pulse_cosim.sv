@@ -3,13 +3,15 @@
 // -----------------------------------------------------------------------------
 `timescale 1ns/1ps
 
-module pc_pulse_cosim (
+module pc_pulse_cosim #(
+    parameter int STRETCH = 7500
+) (
     input  logic [2:0] drive,
     output logic [0:0] pulse
 );
 
     // drive[2] is the first node of the d_cosim input vector
-    pc_pulse core (
+    pc_pulse #(.STRETCH(STRETCH)) core (
         .clk   (drive[2]),
         .rst_n (drive[1]),
         .test  (drive[0]),

@@ -44,11 +44,12 @@ about 4 us to about 43 us into reset (reset bench, CI run of commit
 934580c) it closes a switch across each servo's
 Miller capacitor, so that an integrator left railed or saturated starts again
 from no charge, and the servos then settle the outputs at vcm on their own
-reset loop before release. Every reset, at power-up and later, must be held
-for 150 us after the supplies and the reference are valid. A shorter reset
-asserted while the part runs empties the integrators without leaving them
-time to settle, and the outputs then take milliseconds to return in normal
-mode.
+reset loop before release. rst_n must stay low until the supplies and the
+reference are valid. pc_pulse then holds the pulse high for 7,500 clocks
+(150 us at 50 MHz) after rst_n rises, so every reset lasts at least that long
+however short rst_n's low time, and an rst_n that falls again during the
+stretch starts it over. Without the stretch, a short reset asserted while the
+part runs emptied the integrators without leaving them time to settle.
 
 ## 2 Results
 
@@ -152,7 +153,8 @@ corners, the high-pass corner over ten mismatch samples, test-mode settling
 against offset, the offset range against the range bench) are in
 doc/model.rst. The logic is checked by a self-checking Icarus testbench
 around a reference model of pc_pulse and a reset test that counts unknown
-outputs, and flow/run.sh takes it through the stock OpenROAD flow for
+outputs, both at the reset stretch of purecouple (7,500 clocks) and of
+purecouple_chain (12,500 clocks), and flow/run.sh takes it through the stock OpenROAD flow for
 ihp-sg13g2. Four planted faults are caught in CI: the vcm divider's
 resistors transposed (row gain), the divider's output mirror drawn twice as
 wide (row hp_corner), the preset switch driven from pc_reset's detect node
