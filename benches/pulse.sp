@@ -17,9 +17,11 @@ ACLK   ctl  clk  osc50
 +                  init_phase=0 rise_delay=50p fall_delay=50p)
 
 * ---- reset and test ------------------------------------------------------------
-* Reset is released 5 ns after a clock edge. Test rises after three normal periods.
+* rst_n rises 5 ns after a clock edge and the logic holds the pulse for
+* t_stretch more. Test rises after three normal periods.
+.param t_stretch = 150u
 VRST   rst_a     0    pwl(0 0 2.005u 0 2.006u 1)
-VTST   test_a    0    pwl(0 0 17.605u 0 17.606u 1)
+VTST   test_a    0    pwl(0 0 {t_stretch+17.605u} 0 {t_stretch+17.606u} 1)
 ACTL   [rst_a test_a]  [rst_n test]  bridge_in
 .model bridge_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=50p fall_delay=50p)
 
@@ -40,8 +42,10 @@ XBUF   in   pulse_l  vdd_buf  vss  sg13g2_buf_2
 XDUT   in   phi  phib  vdd_logic  vdd  vss  pc_lshift
 
 * ---- divider switch gates ------------------------------------------------------
-CGP    phi   vss  20f
-CGN    phib  vss  20f
+* The chain drives a second divider.
+.param dividers = 1
+CGP    phi   vss  {dividers*20f}
+CGN    phib  vss  {dividers*20f}
 
 * ---- wire load estimates -------------------------------------------------------
 CWIN   in    vss  5f
@@ -49,6 +53,8 @@ CWP    phi   vss  10f
 CWN    phib  vss  10f
 
 .csparam vhalf={vdd/2} vlhalf={vdd_logic/2} vhigh={0.9*vdd} vlow={0.1*vdd}
+.csparam t_hold={t_stretch+2u} t_normal={t_stretch+2.1u} t_test={t_stretch+18.3u}
+.csparam t_end={t_stretch+19.8u} t_idle0={t_stretch+9u} t_idle1={t_stretch+12u}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -57,40 +63,46 @@ save phi phib pulse_l vdd#branch
 * Keep the step at 1 ns or less. With 2 ns or more the first edge out of the dac
 * bridge that the bench used before stopped the run (timestep too small in
 * pc_lshift) at reltol 1e-4.
-tran 10n 19.8u 0 1n
+tran 10n $&t_end 0 1n
 
 * ---- reset ---------------------------------------------------------------------
-meas tran phi_reset_min min v(phi) from=0.5u to=2u
-meas tran phib_reset_max max v(phib) from=0.5u to=2u
+meas tran phi_reset_min min v(phi) from=0.5u to=$&t_hold
+meas tran phib_reset_max max v(phib) from=0.5u to=$&t_hold
 let reset_high = (phi_reset_min gt vhigh) & (phib_reset_max lt vlow)
 
 * ---- normal mode, first two pulses ---------------------------------------------
-meas tran logic_rise when v(pulse_l)=vlhalf rise=1 td=2.1u
-meas tran logic_fall when v(pulse_l)=vlhalf fall=1 td=2.1u
-meas tran phi_rise   when v(phi)=vhalf rise=1 td=2.1u
-meas tran phi_fall   when v(phi)=vhalf fall=1 td=2.1u
-meas tran phib_fall  when v(phib)=vhalf fall=1 td=2.1u
-meas tran phib_rise  when v(phib)=vhalf rise=1 td=2.1u
-meas tran phi_rise2  when v(phi)=vhalf rise=2 td=2.1u
+* Each figure is a trig and targ pair, since meas keeps seven digits and a time
+* after the stretch would then resolve only 0.1 ns.
+meas tran logic_width trig v(pulse_l) val=vlhalf rise=1 td=$&t_normal
++                     targ v(pulse_l) val=vlhalf fall=1 td=$&t_normal
+meas tran phi_width   trig v(phi) val=vhalf rise=1 td=$&t_normal
++                     targ v(phi) val=vhalf fall=1 td=$&t_normal
+meas tran overlap_rise trig v(phi) val=vhalf rise=1 td=$&t_normal
++                      targ v(phib) val=vhalf fall=1 td=$&t_normal
+meas tran overlap_fall trig v(phib) val=vhalf rise=1 td=$&t_normal
++                      targ v(phi) val=vhalf fall=1 td=$&t_normal
+meas tran period_normal trig v(phi) val=vhalf rise=1 td=$&t_normal
++                       targ v(phi) val=vhalf rise=2 td=$&t_normal
 * Overlap of phi and phib is positive and a gap negative; skew and width
 * change are magnitudes.
-let width_ns         = (phi_fall - phi_rise)*1e9
-let width_change_ns  = abs(width_ns - (logic_fall - logic_rise)*1e9)
-let overlap_rise_ns  = (phib_fall - phi_rise)*1e9
-let overlap_fall_ns  = (phi_fall - phib_rise)*1e9
+let width_ns         = phi_width*1e9
+let width_change_ns  = abs(width_ns - logic_width*1e9)
+let overlap_rise_ns  = overlap_rise*1e9
+let overlap_fall_ns  = overlap_fall*1e9
 let skew_rise_ns     = abs(overlap_rise_ns)
 let skew_fall_ns     = abs(overlap_fall_ns)
-let period_normal_ns = (phi_rise2 - phi_rise)*1e9
+let period_normal_ns = period_normal*1e9
 
 * ---- test mode -----------------------------------------------------------------
-meas tran test_rise1 when v(phi)=vhalf rise=1 td=18.3u
-meas tran test_rise2 when v(phi)=vhalf rise=2 td=18.3u
-meas tran test_fall1 when v(phi)=vhalf fall=1 td=18.3u
-let period_test_ns = (test_rise2 - test_rise1)*1e9
-let width_test_ns  = (test_fall1 - test_rise1)*1e9
+meas tran period_test trig v(phi) val=vhalf rise=1 td=$&t_test
++                     targ v(phi) val=vhalf rise=2 td=$&t_test
+meas tran width_test  trig v(phi) val=vhalf rise=1 td=$&t_test
++                     targ v(phi) val=vhalf fall=1 td=$&t_test
+let period_test_ns = period_test*1e9
+let width_test_ns  = width_test*1e9
 
 * ---- static supply current, between pulses -------------------------------------
-meas tran idd_avg avg vdd#branch from=9u to=12u
+meas tran idd_avg avg vdd#branch from=$&t_idle0 to=$&t_idle1
 let idd_static_pa = abs(idd_avg)*1e12
 
 print reset_high width_ns width_change_ns overlap_rise_ns overlap_fall_ns

@@ -1,32 +1,13 @@
 * ------------------------------------------------------------------------------
 * tester_sequence.inc      tester sequence and its measurements
 * ------------------------------------------------------------------------------
-* The deck includes the stdcell netlists and the blocks, and sets the end of the
-* run t_end.
-
-* ---- sequence ------------------------------------------------------------------
-* Reset covers the power-up and the minimum reset time of 150 us. Test is raised
-* before reset ends, so the test-mode pulses start at release together with the
-* offset step, and is dropped when the offset has been read. The pre-check reads
-* the outputs at rest in reset, 1 us before the step, since test-mode pulses
-* hold most of the run's time points. The 10 kHz supply sine starts with the
-* tone, so the normal-mode window holds two periods of it and four of the tone.
-.param t_ramp    = 10u
-.param t_release = 160u
-.param t_step    = 160u
-.param t_read    = 660u
-.param t_tone    = 660u
-.param edge      = 100n
-.param tone      = 0.5m
-.param ripple    = 10m
+* The deck includes the stdcell netlists, the blocks and the circuit include,
+* and sets the times below and the end of the run t_end.
 
 * ---- offset and test level ----------------------------------------------------
 VOSP   op        cm   pwl(0 0 {t_step} 0 {t_step+edge} {vos/2})
 VOSN   on        cm   pwl(0 0 {t_step} 0 {t_step+edge} {-vos/2})
 VTST   test_a    0    pwl(0 1 {t_read} 1 {t_read+1n} 0)
-
-* ---- circuit, logic and loads -------------------------------------------------
-.include benches/whole_circuit.inc
 
 .csparam t_release={t_release} t_read={t_read} t_tone={t_tone} t_end={t_end}
 .csparam t_read0={t_read-5u} t_gain={t_tone+50u}

@@ -12,5 +12,6 @@
 .param t_tone     = 960u
 .param t_end      = 1200u
 
+.include benches/whole_circuit.inc
 .include benches/whole_sequence.inc
 .end

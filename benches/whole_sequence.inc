@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * whole_sequence.inc       whole circuit after reset, offset from power-up
 * ------------------------------------------------------------------------------
-* The deck includes the stdcell netlists and the blocks, and sets test_level,
-* the tone's start t_tone and the end of the run t_end.
+* The deck includes the stdcell netlists, the blocks and the circuit include,
+* and sets test_level, the tone's start t_tone and the end of the run t_end.
 
 * ---- sequence ------------------------------------------------------------------
 * The offset is there from power-up, so the reset-mode servos remove it before
@@ -16,9 +16,6 @@
 VOSP   op        cm   pwl(0 0 {t_ramp} {vos/2})
 VOSN   on        cm   pwl(0 0 {t_ramp} {-vos/2})
 VTST   test_a    0    dc {test_level}
-
-* ---- circuit, logic and loads -------------------------------------------------
-.include benches/whole_circuit.inc
 
 .csparam t_release={t_release} t_end={t_end} t_gain={t_tone+40u}
 .csparam t_quiet={t_tone-40u} t_tone={t_tone}

@@ -12,5 +12,6 @@
 .param t_tone     = 260u
 .param t_end      = 500u
 
+.include benches/whole_circuit.inc
 .include benches/whole_sequence.inc
 .end
