@@ -47,8 +47,8 @@ foreach sign 1 -1
   reset
 
   * The servo nodes need a long pseudo-transient for their operating point,
-  * with gear and 1 pS to ground as in the ac, loop and psrr benches.
-  option method=gear rshunt=1e12
+  * with gear and 0.1 pS to ground as in the ac, loop and psrr benches.
+  option method=gear rshunt=1e13
   optran 0 0 0 10u 100m 0
   tran 1u $&t_stop 0 10u
 
@@ -60,6 +60,20 @@ foreach sign 1 -1
   meas tran servon_end   find v(ctln) at=$&t_rest
   let rate = max(abs(servop_end - servop_start), abs(servon_end - servon_start)) / t_rest
   set rate_$&side = "$&rate"
+
+  * ---- operating point against rest, as in the ac bench ------------------------
+  * The drift is read from 10 us to 30 us, and the outputs against vcm at the
+  * start, each as a movement from the start, since meas keeps seven digits.
+  let ctlp_moved = v(ctlp) - v(ctlp)[0]
+  let ctln_moved = v(ctln) - v(ctln)[0]
+  meas tran ctlp_moved_10us_v find ctlp_moved at=10u
+  meas tran ctlp_moved_30us_v find ctlp_moved at=30u
+  meas tran ctln_moved_10us_v find ctln_moved at=10u
+  meas tran ctln_moved_30us_v find ctln_moved at=30u
+  let drift = max(abs(ctlp_moved_30us_v - ctlp_moved_10us_v), abs(ctln_moved_30us_v - ctln_moved_10us_v)) / 20u
+  let out_vcm = max(abs(v(outp)[0] - v(vcm)[0]), abs(v(outn)[0] - v(vcm)[0]))
+  set drift_$&side = "$&drift"
+  set out_vcm_$&side = "$&out_vcm"
 
   * The limit is the offset at which either output first lies 10 mV from its
   * level in reset at zero offset. Past the point where a servo output meets
@@ -73,16 +87,20 @@ foreach sign 1 -1
   let move_p = abs(v(outp) - outp_zero)
   let move_n = abs(v(outn) - outn_zero)
   let move = (move_p + move_n + abs(move_p - move_n)) / 2
-  meas tran limit find v(offset) when move=10e-3 rise=1
+  * The search starts at the ramp. With 0.1 pS shunts the fast corner's outputs
+  * moved 10 mV for a moment as the tails rose to the reset current.
+  meas tran limit find v(offset) when move=10e-3 rise=1 td=$&t_ramp
   set limit_$&side = "$&limit"
   let side = side + 1
 end
 
 * ---- figures -------------------------------------------------------------------
 let servo_rate_v_s = max($rate_0, $rate_1)
+let servo_drift_v_per_s = max($drift_0, $drift_1)
+let out_vcm_mv = 1e3 * max($out_vcm_0, $out_vcm_1)
 let range_pos_mv = 1e3 * ($limit_0)
 let range_neg_mv = -1e3 * ($limit_1)
 let range_mv = min(range_pos_mv, range_neg_mv)
-print servo_rate_v_s range_pos_mv range_neg_mv range_mv
+print servo_rate_v_s servo_drift_v_per_s out_vcm_mv range_pos_mv range_neg_mv range_mv
 .endc
 .end
