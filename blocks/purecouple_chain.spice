@@ -18,7 +18,7 @@ XCORE2 o1p o1n outp outn ctl2p ctl2n ctl2p ctl2n vcm vcasn2 vcasp vbp vtail2 vbn
 * is out of range.
 XDIV   icopy phi phib itail1 itail2 vdd vss                                 pc_divider
 XDIV2  icopy2 phi phib idiv3 idiv4 vdd vss                                  pc_divider
-XWIN   o1p o1n vcm idiv3 idiv4 itail3 itail4 vbn vdd vss                    pc_window
+XWIN   o1p o1n vcm idiv3 idiv4 itail3 itail4 vbp vdd vss                    pc_window
 
 * ---- pulse and preset ----------------------------------------------------------
 XLS    pulse phi phib vdd_logic vdd vss                                     pc_lshift
