@@ -65,7 +65,8 @@ print supply_ua
 * ---- downward swing ------------------------------------------------------------
 * An output can fall until its NMOS cascode reaches VDSAT, and the pair must
 * stay above its own. Read at the end of the transient, where the devices'
-* state is kept.
+* state is kept. VDSAT is read by the schematic's device names, which a drawn
+* pc_gain2 will not keep.
 let last = length(time) - 1
 let vds_cp = v(outn)[last] - v(xcore.xgain.dp)[last]
 let vds_cn = v(outp)[last] - v(xcore.xgain.dn)[last]
