@@ -17,9 +17,11 @@ RSN    sn    inn     1k
 set num_threads=1
 
 * Operating point by a 100 ms pseudo-transient with gear and 0.1 pS node
-* shunts, as in purecouple's ac bench.
+* shunts, as in purecouple's ac bench. Its steps are 1 us, because with 10 us
+* the pseudo-transient stopped with a time step too small at tt as the
+* window's comparators settled.
 option method=gear rshunt=1e13
-optran 0 0 0 10u 100m 0
+optran 0 0 0 1u 100m 0
 
 ac dec 40 10 10meg
 let vd = db(v(outp) - v(outn))

@@ -35,8 +35,10 @@ XCORE2 o1p o1n outp outn ctl2p ctl2n ctl2p ctl2n vcm vcasn2 vcasp vbp vtail2 vbn
 +      itail3 itail4 vdd vdd vss                                     pc_core2
 XWIN   o1p o1n vcm idiv3 idiv4 itail3 itail4 vbp vdd vss             pc_window
 
-* ---- loads and wiring ----------------------------------------------------------
+* ---- loads, stage 1's load and wiring -------------------------------------------
 CLP    outp  vss     {cload}
 CLN    outn  vss     {cload}
+XCO1P  o1p   vss     cap_cmim  w=31.6u  l=31.6u
+XCO1N  o1n   vss     cap_cmim  w=31.6u  l=31.6u
 CWO1P  o1p   vss     60f
 CWO1N  o1n   vss     60f

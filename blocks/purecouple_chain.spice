@@ -13,6 +13,14 @@ XCORE  inp inn o1p o1n ctl1p ctl1n ctl1p ctl1n vcm vcasn vcasp vbp vtail vbn
 XCORE2 o1p o1n outp outn ctl2p ctl2n ctl2p ctl2n vcm vcasn2 vcasp vbp vtail2 vbn
 +      itail3 itail4 holdb vdd vss                                          pc_core2
 
+* ---- stage 1 load --------------------------------------------------------------
+* Stage 1's reset loop needs the load that purecouple is rated with. Its phase
+* margin with the 1 uA reset tail falls from 50 deg at 2 pF to 21 deg at 1 pF and
+* below zero at 0.5 pF (loop bench at tt), and the chain, whose stage 2 and
+* window load stage 1 with well under 1 pF, rang at 3.7 MHz in reset.
+XCO1P  o1p    vss  cap_cmim  w=31.6u  l=31.6u                       $ 1.5 pF
+XCO1N  o1n    vss  cap_cmim  w=31.6u  l=31.6u
+
 * ---- servo tails ---------------------------------------------------------------
 * Stage 2's tails pass the window, which holds its integrators while stage 1
 * is out of range.
