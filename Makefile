@@ -18,13 +18,16 @@ SOURCES := logic/pc_pulse.sv logic/pc_pulse_cosim.sv
 
 ifeq ($(MODE),normal)
   WHOLE := whole
+  CHAIN_WHOLE := chain_whole
 else ifeq ($(MODE),test)
   WHOLE := whole_test
+  CHAIN_WHOLE := chain_whole_test
 else
   $(error MODE must be normal or test, not '$(MODE)')
 endif
 
 .PHONY: typ corners mc tester test logic flow gmid signoff gds extracted core plot crossings supply-stop model \
+        chain chain-tester chain-tester-corners chain-tester-mc \
         model-gain model-spread model-settling model-range datasheet clean
 
 # ---- whole circuit -------------------------------------------------------------
@@ -49,6 +52,23 @@ mc: logic extracted
 signoff: logic extracted
 	signoff run $(CONFIG)
 	signoff run $(CORE)
+
+# ---- the chained stage ---------------------------------------------------------
+# CI runs the chain's tester at tt. Its corners and mismatch samples, and the
+# whole chain in each mode, are run here and recorded in the README.
+CHAIN := signoff/purecouple_chain.toml
+
+chain: logic extracted
+	signoff sim tools/chain_whole.toml $(CHAIN_WHOLE) --corner tt
+
+chain-tester: logic extracted
+	signoff sim $(CHAIN) chain_tester --corner tt
+
+chain-tester-corners: logic extracted
+	signoff sim -j 2 $(CHAIN) chain_tester --corner slow,fast --samples 0 --out build/signoff/chain_tester_corners
+
+chain-tester-mc: logic extracted
+	signoff sim -j 4 tools/chain_tester_mc.toml chain_tester --corner tt --out build/signoff/chain_tester_mc
 
 # ---- drawn core ----------------------------------------------------------------
 gds: $(GDS)

@@ -8,6 +8,8 @@
 
 * The normal-mode servo settles with a time constant near 100 us, so the tone
 * starts 800 us after release.
+.param t_release  = 160u
+.param tone       = 0.5m
 .param test_level = 0
 .param t_tone     = 960u
 .param t_end      = 1200u

@@ -2,14 +2,13 @@
 * whole_sequence.inc       whole circuit after reset, offset from power-up
 * ------------------------------------------------------------------------------
 * The deck includes the stdcell netlists, the blocks and the circuit include,
-* and sets test_level, the tone's start t_tone and the end of the run t_end.
+* and sets test_level, the release t_release, the tone's amplitude tone and
+* start t_tone, and the end of the run t_end.
 
 * ---- sequence ------------------------------------------------------------------
 * The offset is there from power-up, so the reset-mode servos remove it before
 * release. The test input stays at test_level for the whole run.
 .param t_ramp    = 10u
-.param t_release = 160u
-.param tone      = 0.5m
 .param ripple    = 0
 
 * ---- offset and test level ----------------------------------------------------

@@ -8,6 +8,8 @@
 
 * Test-mode pulses hold most of the time points, and the test-mode servo
 * settles within tens of microseconds, so the tone starts 100 us after release.
+.param t_release  = 160u
+.param tone       = 0.5m
 .param test_level = 1
 .param t_tone     = 260u
 .param t_end      = 500u
