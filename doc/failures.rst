@@ -686,7 +686,95 @@ normal mode therefore left both outputs 1.12 V below vcm 600 us after
 release, and one of 60 us left them 0.27 V below, while the same 20 us reset
 with the preset held off stayed within 4.9 mV (the reviewer's scratch runs
 of the whole circuit at tt with a 10 ns step, on commit 4ca28ae). The
-datasheet now requires every reset, not only the one at power-up, to last
-150 us after the supplies and the reference are valid. A stretch of every
-reset to 7500 clocks in pc_pulse would remove the requirement and was not
-built.
+datasheet then required every reset, not only the one at power-up, to last
+150 us after the supplies and the reference are valid. pc_pulse now holds the
+pulse high for 7,500 clocks after rst_n rises (12,500 in the chain), so every
+reset lasts at least 150 us however short rst_n's low time is, and the rule
+is gone.
+
+13 Pulse figures rounded after the reset stretch
+------------------------------------------------
+
+With the stretch the pulse bench's first normal-mode pulse comes 150 us
+later, and its width read exactly 20 ns with a skew of 0 or 0.1 ns
+(``signoff sim`` at tt on the work tree of commit 587b935). meas keeps seven
+digits, so an edge time near 157 us resolves only 0.1 ns, and the width
+and skew were differences of two such times. Each figure is now one trig and
+targ measure, whose result keeps its seven digits at nanoseconds. The skews
+then read 0.057 and 0.058 ns at tt (``signoff sim`` at tt on the work tree of
+commit 84381c6), against 0.064 ns at fast in the CI run of commit 934580c.
+
+14 Offset range found at the start of the ramp
+----------------------------------------------
+
+The range bench kept its 1 pS node shunts when the other small-signal
+benches moved to 0.1 pS (section 11), and its outputs then sat 8.6 mV from
+vcm at its operating point (``signoff sim`` at tt on the work tree of commit
+84381c6). With 0.1 pS they sit 1.6 to 3.1 mV from vcm, but at the fast
+corner the range read 0 mV. As the servo tails rise to the reset current the
+outputs move 10 mV for a moment, and the search for the first 10 mV move
+found that instead of the one on the ramp. The search now starts at the ramp,
+and the range reads 44.3, 41.3 and 49.4 mV at tt, slow and fast (the same
+runs), against 44.28, 41.31 and about 46 mV before. The bench prints the
+outputs' distance from vcm and the servo drift at its operating point, and
+rows hold them to the limits of the other benches.
+
+15 Stage 1 rang in reset inside the chain
+-----------------------------------------
+
+The first chain tester at tt failed its pre-check: in reset the outputs of
+both stages carried a steady ring at 3.7 MHz, 29 mV peak to peak at the chain
+output and 0.28 V at stage 1's outputs (``signoff sim`` at tt on the work
+tree of commit 4b8d0c4). The same ring appeared in the chain's small-signal
+environment with the 1 uA reset tails. It stayed with the window removed,
+with vcm, vbn, vbp, vcasp, vcasn2 and vtail2 each buffered for stage 2, and
+with ideal tail sources, and it stopped with stage 2 replaced by capacitors,
+with stage 1's reset tails halved, or with 1 pF more on stage 1's outputs
+(scratch transients of the small-signal chain at tt). The cause is stage 1's
+reset loop. Its phase margin with the 1 uA tail is 50 deg with purecouple's
+rated 2 pF, but falls to 36 deg at 1.5 pF, 21 deg at 1 pF and -3.6 deg at
+0.5 pF (loop bench at tt with cload set, scratch runs). In the chain stage 1
+drives only stage 2's pair, the window and its wiring, well under 1 pF. The
+chain top now loads each stage 1 output with 1.5 pF of MIM, and new rows hold
+stage 1's margins at its lightest load in the chain, 1.56 pF (35.6 deg in
+reset at slow, 42.1 deg at fast). The ring is gone, and the chain's -3 dB point
+fell from 261 to 156 kHz at slow (chain ac bench, ``signoff sim`` on the work
+tree of commit 1e119e5), 4% above the 150 kHz row.
+
+16 Chain operating point lost with 10 us pseudo-transient steps
+---------------------------------------------------------------
+
+The chain's ac bench stopped in its 100 ms pseudo-transient with a time step
+too small at tt, every node NaN, the window's comparator nodes first among
+them (``signoff sim`` at tt on the work tree of commit 4b8d0c4). The
+comparators switch within a microsecond as the outputs settle, and a 10 us
+step crosses them in one solve. The chain benches take 1 us steps, with
+which the ac bench settles at every corner.
+
+17 Reset common-mode margin lost to the tail reference arrays
+-------------------------------------------------------------
+
+The reset-mode common-mode phase margin at slow and 3.6 V fell from 50.2 to
+44.1 deg when pc_bias's tail reference diode and its PMOS feed became
+nine-unit arrays (section 10), while the differential margin stayed at
+45.5 deg. Four scratch variants of pc_bias, each run through the loop bench
+at slow, 3.6 V and 2 pF on copies of commit 3fd6e6a, trace the path:
+
+==============================================  ===============  ===============
+pc_bias variant                                  reset cm, deg    reset dm, deg
+==============================================  ===============  ===============
+one-unit diode and one-finger feed (before)      50.2             45.5
+nine-unit diode and nine-finger feed (now)       44.1             45.5
+nine-unit diode, one-finger feed and 8 uA ideal  54.1             45.6
+one-unit diode and feed, 8 dummy fingers on vbp  50.3             45.5
+==============================================  ===============  ===============
+
+The fingers' load on vbp does not matter, and neither does the faster vtail
+node alone. vbp follows the outputs' common mode a little through the loads'
+gate capacitance, and every feed finger turns that into current into vtail.
+With one finger and a one-unit diode, the diode's high impedance and the
+90 tail fingers' gate capacitance filtered this path below the reset loop's
+crossover near 2 MHz. With nine of each, the node is nine times faster, so
+the path passes at the crossover with the same low-frequency gain, and it
+adds phase lag to the common-mode loop. The margin keeps 14 deg over the
+30 deg row, so the arrays stay, since they set the offset range.

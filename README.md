@@ -161,7 +161,66 @@ wide (row hp_corner), the preset switch driven from pc_reset's detect node
 (row reset_preset_off) and the test synchroniser read one stage early (row
 logic_bench); the layout fault is in section 3.
 
-## 3 Layout
+## 3 The chained stage
+
+purecouple_chain reaches 80 dB by placing a second servo-coupled stage behind
+purecouple's gain stage. Stage 2 has the topology of stage 1 at half its
+current (45 uA tail, R/2 of 165 kOhm, injectors of about 10 uA), and its two
+servos, its divider and the preset are the blocks of purecouple, unchanged.
+Its pair sits at vcm, so its cascode bias vcasn2 follows vcm, about 0.38 V
+above it. A window comparator watches stage 1's outputs and holds stage 2's
+integrators, by steering their tails away, while stage 1's differential
+output lies beyond about 36 mV or its common mode beyond about 53 mV of vcm,
+so that stage 2 does not wind up while stage 1 is overloaded. Stage 1's
+outputs carry 1.5 pF each, because its reset loop needs the load that
+purecouple is rated with (Design failures, section 15). The chain's logic
+holds the pulse for 12,500 clocks (250 us) after rst_n rises, since stage 2
+settles only after stage 1 has.
+
+```
+ inp/inn -->[pc_core  stage 1]--o1p/o1n--+-->[pc_core2  stage 2]--> outp/outn, 2 pF a side
+                1.5 pF a side --|        |        ^ itail3, itail4
+                                         +-->[pc_window]--+ (held while stage 1 is out of range)
+ iref -->[pc_bias]--vbp, vcasp, vcm-->[pc_bias2  vtail2, vcasn2, 1 uA copy]-->[pc_divider, second]
+ pulse -->[pc_lshift]--phi, phib--> both pc_divider instances and pc_reset; holdb to all four servos
+```
+
+The top level `purecouple_chain` (blocks/purecouple_chain.spice) has
+purecouple's ports. The new leaves are below.
+
+| Block | Ports | Function |
+|---|---|---|
+| pc_gain2 | inp inn outp outn ctlp ctln vcm vcasn vcasp vbp vtail vdd vss | stage 2's telescopic cascode, 45 uA tail, R/2 = 165 kOhm |
+| pc_core2 | as pc_core | pc_gain2 with two pc_servo |
+| pc_bias2 | vbp vcasp vcm vcasn2 vtail2 iout vdd vss | stage 2's tail reference (six units), vcasn2 from vcm, cascoded 1 uA copy |
+| pc_window | inp inn vcm ia ib oa ob vbp vdd vss | four weak-inversion comparators on stage 1's outputs and the switches of stage 2's tails |
+
+The chain is judged by signoff/purecouple_chain.toml with rows of the
+project's own. The figures below are from `signoff sim` runs on the work
+tree of commit 1e119e5 (the chain tester and the chain ac bench) and from the
+runs named in each block's notes. The chain is schematic except for the drawn
+stage 1 core.
+
+| Row | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| chain_gain | Gain at 20 kHz, 2 pF a side | at least 80 dB | 85.33 dB | 87.16 dB | 82.69 dB |
+| chain_bandwidth | Upper -3 dB frequency, 2 pF a side | at least 150 kHz | 170.1 kHz | 156.4 kHz | 186.5 kHz |
+| chain_passband_peak | Peak over the 20 kHz gain | at most 0.1 dB | 0.00004 dB | 0.0011 dB | 0.012 dB |
+| chain_function | Normal-mode gain, 20 mV offset, chain tester | at least 80 dB | 85.11 dB | | |
+| chain_test_offset | Output offset 500 us after 20 mV, test mode | at most 25 mV | 0.0041 mV | | |
+| chain_precheck | Outputs from vcm in reset | at most 5 mV | 2.38 mV | | |
+| chain_supply_current | Analog supply current, normal mode | at most 200 uA | 186.0 uA | | |
+| chain_spur | Input-referred spur at the pulse rate | at most 100 uV | 0.0075 uV | | |
+| stage2_gain | Stage 2 gain at 20 kHz, 2 pF a side | at least 35 dB | 37.05 dB | 37.99 dB | 35.74 dB |
+| window_threshold | Differential hold threshold, each sign | 25 to 50 mV | 36.1 mV | 33.2 mV | 41.1 mV |
+
+One chain tester run at tt takes 1011 s of transient analysis on one thread,
+against 498 s for purecouple's tester on the same machine at the same time
+(both `signoff sim` runs above). CI runs the chain's tester at tt only; `make
+chain-tester-corners` runs it at slow and fast and `make chain-tester-mc` on
+four mismatch samples, and `make chain` runs the whole chain in each mode.
+
+## 4 Layout
 
 pc_core is drawn by layout/pc_core.py from the kit's own PCells (sg13_hv
 MOS, rppd, cap_cmim and the substrate and well ties), made one at a time
@@ -183,7 +242,7 @@ commit 934580c). `make gds` draws it, `make core` signs it off and
 `make plot` remakes the picture. The planted layout fault drops the
 substrate ties below each servo's input pair and is caught by the LU.b row.
 
-## 4 Running it
+## 5 Running it
 
 The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic,
 KLayout, OpenROAD-flow-scripts with Yosys and OpenROAD in `$FLOW_HOME`, the
@@ -215,7 +274,7 @@ and `make datasheet` (the curves of doc/datasheet.rst). `.ci/run` installs what 
 builds the logic and the extracted core, runs the tests and `signoff run` on
 each configuration in signoff/ side by side, and prints signoff/pending.
 
-## 5 Run time
+## 6 Run time
 
 A typical tester run (power-up, 150 us of reset, 500 us of test mode and
 250 us of normal mode, 910 us in all) takes 574 s of transient
@@ -268,7 +327,7 @@ the four planted faults passed, and the three open items are the divider
 crossing rows, which the release accepts as out of reach with their four
 recorded attempts. Only SIGNOFF PASS is signed off, so purecouple is not.
 
-## 6 Documents
+## 7 Documents
 
 doc/datasheet.rst is the datasheet. doc/model.rst describes the model and
 holds its records, doc/design_review.rst the review findings and the runs
