@@ -101,7 +101,10 @@ datasheet: logic extracted
 	signoff sim $(CONFIG) ac --out build/signoff/datasheet_ac
 	signoff sim $(CONFIG) tester --corner tt --samples 0 --out build/signoff/datasheet_tester
 	signoff sim tools/datasheet.toml burst --out build/signoff/datasheet_burst
-	$(PYTHON) tools/datasheet.py --ac build/signoff/datasheet_ac --tester build/signoff/datasheet_tester
+	signoff sim $(CHAIN) chain_ac --out build/signoff/datasheet_chain_ac
+	signoff sim $(CHAIN) chain_tester --corner tt --samples 0 --out build/signoff/datasheet_chain_tester
+	$(PYTHON) tools/datasheet.py --ac build/signoff/datasheet_ac --tester build/signoff/datasheet_tester \
+	    --chain-ac build/signoff/datasheet_chain_ac --chain-tester build/signoff/datasheet_chain_tester
 
 # ---- crossings of the ranges, outside CI ---------------------------------------
 crossings: logic extracted

@@ -77,3 +77,30 @@ def test_samples_not_taken_for_nominal(tmp_path):
     base = runs(tmp_path, {"tt": 1680.0, "slow": 1650.0, "fast": 1630.0})
     (tmp_path / "spec" / "ac" / "tt_cload_2p_sample_1").mkdir()
     assert datasheet.run_folder(base, "ac", "tt").name == "tt_cload_2p"
+
+
+def chain_run(tmp_path, text):
+    folder = tmp_path / "spec" / "chain_ac" / "tt_cload_2p"
+    folder.mkdir(parents=True)
+    (folder / "chain_ac_response.dat").write_text(text)
+    return tmp_path
+
+
+def test_stage_gains_known_answer():
+    table = {"frequency": [1e3, 2e4], "vd": [80.0, 85.5], "vd1": [45.0, 48.0]}
+    stage1, stage2, chain = datasheet.stage_gains(table)
+    assert stage1 == [45.0, 48.0]
+    assert stage2 == pytest.approx([35.0, 37.5])
+    assert chain == [80.0, 85.5]
+
+
+def test_chain_gain_plot(tmp_path):
+    base = chain_run(tmp_path, " frequency vd vd1\n 1e3 80 45\n 2e4 85.5 48\n")
+    datasheet.plot_chain_gain(base, tmp_path / "chain.png")
+    assert (tmp_path / "chain.png").stat().st_size > 1000
+
+
+def test_chain_gain_without_stage_1(tmp_path):
+    base = chain_run(tmp_path, " frequency vd\n 1e3 80\n 2e4 85.5\n")
+    with pytest.raises(SystemExit, match="no column vd1"):
+        datasheet.plot_chain_gain(base, tmp_path / "chain.png")

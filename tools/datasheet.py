@@ -95,8 +95,8 @@ def plot_gain(ac_runs, path):
     save(plot, path)
 
 
-def plot_settling(tester_run, path, step_at=160e-6, read_at=660e-6):
-    table = read_table(run_folder(tester_run, "tester", "tt") / "tester.dat")
+def plot_settling(tester_run, path, step_at=160e-6, read_at=660e-6, bench="tester"):
+    table = read_table(run_folder(tester_run, bench, "tt") / "tester.dat")
     time = table["time"]
     output = [(p - n) * 1e3 for p, n in zip(table["v(outp)"], table["v(outn)"])]
     window = [(t * 1e6, v) for t, v in zip(time, output) if step_at - 10e-6 <= t <= read_at]
@@ -129,6 +129,31 @@ def plot_corner(ac_runs, path):
     return values
 
 
+def stage_gains(table):
+    """Stage 1, stage 2 and the chain in dB from the chain ac bench's vd1 and vd."""
+    for name in ("vd", "vd1"):
+        if name not in table:
+            fail(f"no column {name} in the chain's ac record")
+    stage1 = table["vd1"]
+    chain = table["vd"]
+    stage2 = [whole - first for whole, first in zip(chain, stage1)]
+    return stage1, stage2, chain
+
+
+def plot_chain_gain(chain_ac_runs, path):
+    table = read_table(run_folder(chain_ac_runs, "chain_ac", "tt") / "chain_ac_response.dat")
+    stage1, stage2, chain = stage_gains(table)
+    plot, axes = figure()
+    axes.semilogx(table["frequency"], stage1, color="tab:orange", label="stage 1")
+    axes.semilogx(table["frequency"], stage2, color="tab:purple", label="stage 2")
+    axes.semilogx(table["frequency"], chain, color=COLOURS["tt"], label="chain")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Differential gain (dB)")
+    axes.set_ylim(0, 95)
+    axes.legend(loc="lower center")
+    save(plot, path)
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -138,12 +163,19 @@ def main(argv=None):
     parser.add_argument("--ac", type=Path, required=True, help="signoff sim output of ac")
     parser.add_argument("--tester", type=Path, required=True,
                         help="signoff sim output of the tester at tt")
+    parser.add_argument("--chain-ac", type=Path, required=True,
+                        help="signoff sim output of chain_ac")
+    parser.add_argument("--chain-tester", type=Path, required=True,
+                        help="signoff sim output of the chain tester at tt")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args(argv)
 
     plot_gain(args.ac, args.out / "datasheet_gain.png")
     plot_corner(args.ac, args.out / "datasheet_corner.png")
     plot_settling(args.tester, args.out / "datasheet_settling.png")
+    plot_chain_gain(args.chain_ac, args.out / "datasheet_chain_gain.png")
+    plot_settling(args.chain_tester, args.out / "datasheet_chain_settling.png",
+                  step_at=260e-6, read_at=760e-6, bench="chain_tester")
 
 
 if __name__ == "__main__":
