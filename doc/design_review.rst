@@ -18,7 +18,10 @@ across each servo's Miller capacitor, proposed for DR16, was read against
 the specification by another fresh reviewer, who gave S1 to S6. The leak was
 not built, and the windowed preset that the same review recommended was
 built in its place (Design failures, section 12). One more fresh reviewer
-then read the preset as built and gave S7 to S10. The table gives each failing case, its severity,
+then read the preset as built and gave S7 to S10. The plan of the chained
+stage was reviewed before its blocks were sized, which gave C1 to C4, and
+the landed design of commit e36007d was read once more, which gave DR18 to
+DR21. C4 belongs to the drawing of every leaf and is not built yet. The table gives each failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Runs are
 ``signoff sim`` of the schematic at the corner named, or the whole
 ``signoff run`` where the column says CI.
@@ -371,3 +374,64 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - moderate
      - S1 and S5 now give the built values.
      - reset bench (CI).
+   * - C1
+     - Stage 1 settles at the difference of its servos' offsets, up to 13 mV
+       at 3 sigma, and a 0.3 V peak at the chain output adds 4.3 mV, so a
+       window threshold of 10 to 15 mV would hold stage 2 in normal use.
+     - serious
+     - pc_window trips at 25 to 50 mV of either sign with an offset under
+       1 mV sigma, and on stage 1's common mode as well. Its threshold is
+       36.1, 33.2 and 41.1 mV at tt, slow and fast, with sigmas of 0.54 and
+       0.73 mV over 40 samples at tt.
+     - rows window_threshold_pos, _neg and their mismatch rows, window_cm
+       (CI); window_idle on the settled chain at 0.3 V peak.
+   * - C2
+     - The chain cannot settle within a 150 us reset, and both stage 1
+       outputs sag together during the preset, which no differential window
+       sees.
+     - serious
+     - pc_pulse holds the pulse for 12,500 clocks in the chain, and the
+       window holds on stage 1's common mode. The chain tester settles in
+       reset by 119 us at tt and 130 us at slow (``signoff sim`` on the work
+       tree of commit 1e119e5).
+     - logic bench cases with short resets (CI); row chain_startup.
+   * - C3
+     - A chain tester run was estimated at 16 minutes on one thread, past
+       what CI's time leaves.
+     - serious
+     - One chain tester at tt was timed first: 1011 s of transient analysis
+       on one thread (``signoff sim`` on the work tree of commit 1e119e5).
+       CI runs it at tt only, and stage 2's loop and range benches run on
+       pc_core2 alone.
+     - README, section 3; the run-time table of the CI run; make
+       chain-tester-corners and chain-tester-mc.
+   * - DR18
+     - A short reset asserted while the part runs empties the integrators
+       through the preset and leaves the outputs railed for milliseconds.
+     - serious
+     - pc_pulse holds the pulse high for 7,500 clocks (12,500 in the chain)
+       after rst_n rises, and an rst_n that falls again restarts the count.
+     - logic bench with one-clock, 1 us, long and repeated resets (CI); row
+       reset_short, a 2 us reset from settled normal mode.
+   * - DR19
+     - The start-up rows have no mismatch samples.
+     - minor
+     - Row startup_mc runs the start-up bench on ten samples at slow.
+     - row startup_mc (CI).
+   * - DR20
+     - The datasheet's curves came from commit 5e7ec75, the reset-mode
+       common-mode margin fell by 6 deg with the tail reference arrays
+       without a traced cause, and the range bench had no at-rest rows.
+     - minor
+     - The margin's path is traced (Design failures, section 17). The range
+       bench prints its operating point's distance from vcm and its drift,
+       with rows. make datasheet draws the chain's curves as well.
+     - rows range_op_outputs and range_op_drift (CI); make datasheet.
+   * - DR21
+     - The tester stops during the supply ramp at slow with the input common
+       mode at 1.75 V and on one mismatch sample with -25 mV.
+     - serious
+     - pc_lshift's latch flipped mid-ramp from the state it powered up in,
+       and the solve across the flip failed. The latch now powers up in
+       reset (Design failures, section 18).
+     - rows powerup_settle and powerup_settle_mc.
