@@ -2,6 +2,7 @@
 # Makefile                 purecouple benches, tests and builds
 # ------------------------------------------------------------------------------
 CONFIG  := signoff/purecouple.toml
+CHAIN   := signoff/purecouple_chain.toml
 CORE    := signoff/pc_core.toml
 SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
@@ -25,7 +26,7 @@ else
 endif
 
 .PHONY: typ corners mc tester test logic flow gmid signoff gds extracted core plot crossings supply-stop model \
-        model-gain model-spread model-settling model-range datasheet clean
+        model-gain model-spread model-settling model-range model-chain datasheet clean
 
 # ---- whole circuit -------------------------------------------------------------
 typ: logic extracted
@@ -135,6 +136,11 @@ model-range: logic extracted
 	        --out build/model-range-$$corner || exit 1; \
 	    $(PYTHON) model/records.py spread build/model-range-$$corner || exit 1; \
 	done
+
+# The chain's model at the three corners, with both stages and the chain.
+model-chain: extracted
+	signoff sim -j 2 $(CHAIN) chain_model --out build/model-chain
+	$(PYTHON) model/records.py chain build/model-chain
 
 clean:
 	rm -rf build

@@ -12,6 +12,9 @@ import numpy as np
 HERE      = Path(__file__).resolve().parent
 TOP       = "pc_core"
 INSTANCE  = "xcore"
+TOP2      = "pc_core2"
+INSTANCE2 = "xcore2"
+CORE2     = HERE.parent / "blocks" / "pc_core2.spice"
 NMOS      = "sg13_hv_nmos"
 PMOS      = "sg13_hv_pmos"
 CAPACITOR = "cap_cmim"
@@ -98,7 +101,7 @@ def elements(circuits, top=TOP, path=INSTANCE, nets=None):
     return found
 
 
-def device_groups(devices):
+def device_groups(devices, top=TOP):
     """{(group, side): [Element]} for the gain stage and servo devices."""
     groups = {}
     for name, model, gate_p, gate_n in GROUPS:
@@ -109,7 +112,7 @@ def device_groups(devices):
                 half = len(chosen) // 2
                 chosen = chosen[:half] if side == "p" else chosen[half:]
             if not chosen:
-                raise BlockError(f"no {model} with its gate on {gate} ({name}) in {TOP}")
+                raise BlockError(f"no {model} with its gate on {gate} ({name}) in {top}")
             groups[(name, side)] = chosen
     for name, *_ in GROUPS:
         if len(groups[(name, "p")]) != len(groups[(name, "n")]):
@@ -117,24 +120,24 @@ def device_groups(devices):
     return groups
 
 
-def compensation_copy(devices, output="servop"):
-    """Lines that copy the one servo's cap_cmim between node cc and ground."""
+def compensation_copy(devices, output="servop", node="cc", name="XCC"):
+    """Lines that copy the one servo's cap_cmim between node and ground."""
     caps = [d for d in devices if d.model == CAPACITOR and output in d.nodes]
     if not caps:
-        raise BlockError(f"no {CAPACITOR} on {output} in {TOP}")
+        raise BlockError(f"no {CAPACITOR} on {output}")
     lines = []
     for number, cap in enumerate(caps):
         params = " ".join(f"{key}={value}" for key, value in cap.params.items())
-        lines.append(f"XCC{number}  cc  0  {CAPACITOR}  {params}")
+        lines.append(f"{name}{number}  {node}  0  {CAPACITOR}  {params}")
     return "\n".join(lines)
 
 
-def probe_lines(groups, mode):
+def probe_lines(groups, mode, prefix=""):
     lines = []
     for (name, side), chosen in groups.items():
         for quantity in OPERATING:
             terms = " + ".join(d.probe(quantity) for d in chosen)
-            label = f"{mode}_{name}_{side}_{quantity}"
+            label = f"{prefix}{mode}_{name}_{side}_{quantity}"
             lines.append(f"let {label} = abs({terms})")
             lines.append(f"print {label}")
     return "\n".join(lines)
@@ -264,6 +267,136 @@ def simulate(header, netlist, folder, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Chain simulations at one corner
+# ------------------------------------------------------------------------------
+# Both stages share one deck, so stage 1 carries its load in the chain and the
+# chain's gain comes from the same operating point. Each stage's results take
+# the shape that simulate() returns, so parameters() fits either stage.
+
+REST_LIMIT   = 50e-3    # outputs from vcm at the chain's operating point, V
+STAGE_VALUES = ["outp_v", "outn_v", "vcm_v", "gatep_v", "gaten_v"]
+SWEEP_NAMES  = {
+    "normal_input":   ["vod", "vgd"],
+    "normal_gate":    ["vod", "vgd"],
+    "normal_current": ["vod", "vgd", "vcmo", "ishunt", "icc"],
+    "test_input":     ["vod", "vgd"],
+}
+
+
+def stage_probes(prefix=""):
+    return [f"{prefix}{mode}_{name}_{side}_{q}" for mode in ("normal", "test")
+            for name, *_ in GROUPS for side in "pn" for q in OPERATING]
+
+
+def injector_fields(common, core, tails, vdd, swing=0.1):
+    """Fields of an injector deck; tails maps each tail's field to its current."""
+    fields = dict(common, VDD=vdd, OUTP=core["outp_v"], OUTN=core["outn_v"], GATE=core["gatep_v"],
+                  OUTP_HIGH=core["outp_v"] + swing, OUTP_LOW=core["outp_v"] - swing,
+                  OUTN_HIGH=core["outn_v"] + swing, OUTN_LOW=core["outn_v"] - swing)
+    fields.update({name: f"{current:.6e}" for name, current in tails.items()})
+    return fields
+
+
+def nodesets(path):
+    """.nodeset lines from the last row of a transient table of every vector.
+
+    Branch currents and the devices' inner nodes carry a '#' and are left out,
+    as is the time, which the table holds as a vector too.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if len(header) < 2 or header[0] != "time" or not rows or len(rows[-1]) != len(header):
+        raise BlockError(f"{path}: no table of node voltages")
+    nodes = []
+    for name, text in zip(header[1:], rows[-1][1:]):
+        if "#" in name or name == "time":
+            continue
+        try:
+            voltage = float(text)
+        except ValueError:
+            raise BlockError(f"{path}: unparsed voltage for {name}: {text!r}") from None
+        if not math.isfinite(voltage):
+            raise BlockError(f"{path}: {name} is {text}")
+        nodes.append(f".nodeset v({name})={text}")
+    if not nodes:
+        raise BlockError(f"{path}: no node voltages")
+    return "\n".join(nodes) + "\n"
+
+
+def simulate_chain(header, netlist, folder, vdd):
+    """Run the chain's block decks; return each stage's raw results and the chain's."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BlockError(f"{netlist}: no such file")
+    if not CORE2.is_file():
+        raise BlockError(f"{CORE2}: no such file")
+    circuits = subcircuits(netlist.read_text() + "\n" + CORE2.read_text())
+    devices1 = elements(circuits)
+    devices2 = elements(circuits, TOP2, INSTANCE2)
+    groups1, groups2 = device_groups(devices1), device_groups(devices2, TOP2)
+    common = {"HEADER": Path(header).resolve(), "NETLIST": netlist.resolve(), "CORE2": CORE2}
+    folder = Path(folder)
+
+    names = [f"tail{n}_{mode}" for mode in ("test", "normal") for n in range(1, 5)]
+    tails = values(run_deck("chain_tail.sp", common, folder, "chain_tail"), names, "chain_tail")
+    for key, current in tails.items():
+        if current <= 0:
+            raise BlockError(f"chain_tail: {key} is {current} A")
+
+    fields = dict(common, CAPACITOR1=compensation_copy(devices1, node="cc1", name="XCCA"),
+                  CAPACITOR2=compensation_copy(devices2, node="cc2", name="XCCB"),
+                  PROBES_NORMAL=probe_lines(groups1, "normal") + "\n"
+                  + probe_lines(groups2, "normal", "stage2_"),
+                  PROBES_TEST=probe_lines(groups1, "test") + "\n"
+                  + probe_lines(groups2, "test", "stage2_"))
+    for n in range(1, 5):
+        fields[f"TAIL{n}"] = f"{tails[f'tail{n}_normal']:.6e}"
+        fields[f"TEST{n}"] = f"{tails[f'tail{n}_test']:.6e}"
+    (folder / "chain_circuit.inc").write_text(fill("chain_circuit.inc", fields))
+    run_deck("chain_settle.sp", fields, folder, "chain_settle")
+    (folder / "chain_nodeset.inc").write_text(nodesets(folder / "chain_nodes.txt"))
+    log = run_deck("chain.sp", fields, folder, "chain")
+    stage2_values = ["stage2_" + name for name in STAGE_VALUES]
+    found = values(log, STAGE_VALUES + stage2_values + stage_probes() + stage_probes("stage2_"),
+                   "chain")
+    core1 = {key: found[key] for key in STAGE_VALUES + stage_probes()}
+    core2 = {key[len("stage2_"):]: found[key] for key in stage2_values + stage_probes("stage2_")}
+    for stage, core in (("stage 1", core1), ("stage 2", core2)):
+        away = max(abs(core["outp_v"] - core["vcm_v"]), abs(core["outn_v"] - core["vcm_v"]))
+        if away > REST_LIMIT:
+            raise BlockError(f"chain: {stage}'s outputs lie {1e3 * away:.1f} mV from vcm "
+                             "at the operating point, so its servos do not hold them")
+    sweeps1 = {name: read_table(folder / f"{name}.txt", columns)
+               for name, columns in SWEEP_NAMES.items()}
+    sweeps2 = {name: read_table(folder / f"stage2_{name}.txt", columns)
+               for name, columns in SWEEP_NAMES.items()}
+    chain = read_table(folder / "chain_input.txt", ["vout"])
+
+    swing = ["servop_high", "servon_low", "servop_low", "servon_high"]
+    fields = injector_fields(common, core1, {"TAIL1": tails["tail1_normal"],
+                                             "TAIL2": tails["tail2_normal"]}, vdd)
+    swing1 = values(run_deck("injector.sp", fields, folder, "injector"), swing, "injector")
+    injector1 = read_table(folder / "injector_sweep.txt", ["holdp", "holdn"])
+
+    # Stage 2's input sits at stage 1's closed-loop outputs.
+    fields = injector_fields(common, core2, {"TAIL3": tails["tail3_normal"],
+                                             "TAIL4": tails["tail4_normal"]}, vdd)
+    fields.update(INP=core1["outp_v"], INN=core1["outn_v"])
+    swing2 = values(run_deck("injector2.sp", fields, folder, "injector2"), swing, "injector2")
+    injector2 = read_table(folder / "stage2_injector_sweep.txt", ["holdp", "holdn"])
+
+    stage1 = {"tails": {key: tails[key] for key in names if key[:5] in ("tail1", "tail2")},
+              "core": core1, "sweeps": sweeps1, "swing": swing1, "injector": injector1}
+    stage2 = {"tails": {key: tails[key] for key in names if key[:5] in ("tail3", "tail4")},
+              "core": core2, "sweeps": sweeps2, "swing": swing2, "injector": injector2}
+    return {"stage1": stage1, "stage2": stage2, "chain": chain}
+
+
+# ------------------------------------------------------------------------------
 # Fits
 # ------------------------------------------------------------------------------
 
@@ -388,3 +521,35 @@ def parameters(raw, temperature_c):
 def transistor_gain(raw, frequency):
     drive = raw["sweeps"]["normal_input"]
     return complex(at_frequency(drive, "vod", frequency))
+
+
+# ------------------------------------------------------------------------------
+# Chain fits
+# ------------------------------------------------------------------------------
+
+def chain_parameters(raw, temperature_c):
+    """Stage 1 and stage 2 parameters, each fitted as the single stage is."""
+    return (parameters(raw["stage1"], temperature_c), parameters(raw["stage2"], temperature_c))
+
+
+def chain_transistor_gain(raw, frequency):
+    return complex(at_frequency(raw["chain"], "vout", frequency))
+
+
+def lower_corner_hz(f, response):
+    """Frequency below the peak at which a sampled gain falls 3 dB under it.
+
+    Between the two samples that bracket the crossing, the gain in dB is taken
+    as straight against log frequency.
+    """
+    f = np.asarray(f, float)
+    db = 20 * np.log10(np.abs(np.asarray(response)))
+    if f.size < 2 or not np.all(np.isfinite(db)):
+        raise BlockError("gain response is empty or not finite")
+    top = int(np.argmax(db))
+    below = np.flatnonzero(db[:top] < db[top] - 3)
+    if not below.size:
+        raise BlockError(f"gain is within 3 dB of its peak down to {f[0]:g} Hz")
+    low, high = below[-1], below[-1] + 1
+    share = (db[top] - 3 - db[low]) / (db[high] - db[low])
+    return float(np.exp(np.log(f[low]) + share * (np.log(f[high]) - np.log(f[low]))))

@@ -210,3 +210,55 @@ def input_noise_rms(p, f_low, f_high, source_ohm):
     white = 2 * 4 * BOLTZMANN * p.temperature * source_ohm + output_current_noise(p) / p.gm1 ** 2
     flicker = (p.pair_sfl + p.load_sfl) / p.gm1 ** 2
     return math.sqrt(white * (f_high - f_low) + flicker * math.log(f_high / f_low))
+
+
+# ------------------------------------------------------------------------------
+# Chain
+# ------------------------------------------------------------------------------
+# Stage 1's parameters are fitted with stage 2, the window and its own 1.5 pF
+# on its outputs, so the product of the two stages' gains carries the load.
+
+CHAIN_GRID = np.geomspace(1.0, 10e6, 1401)     # 200 points a decade
+BISECTIONS = 60
+
+
+def chain_gain(f, first, second, mode="normal"):
+    return gain(f, first, mode) * gain(f, second, mode)
+
+
+def chain_gain_db(f, first, second, mode="normal"):
+    return 20 * np.log10(np.abs(chain_gain(f, first, second, mode)))
+
+
+def cascade_corner_hz(f_first, f_second):
+    """Corner of two first-order high-passes in cascade.
+
+    |H|^2 = f^4 / ((f^2 + f1^2)(f^2 + f2^2)) = 1/2 is a quadratic in f^2.
+    """
+    total = f_first ** 2 + f_second ** 2
+    product = (f_first * f_second) ** 2
+    return math.sqrt((total + math.sqrt(total ** 2 + 4 * product)) / 2)
+
+
+def chain_highpass_corner_hz(first, second, mode="normal"):
+    """Frequency below the band at which the chain's gain lies 3 dB under its peak.
+
+    The servo's inner zero and pole and both output poles leave no closed form,
+    so the crossing is bracketed on a log grid and bisected in log frequency.
+    """
+    magnitude = np.abs(chain_gain(CHAIN_GRID, first, second, mode))
+    if not np.all(np.isfinite(magnitude)):
+        raise ValueError("chain: gain is not finite on the grid")
+    top = int(np.argmax(magnitude))
+    target = magnitude[top] / math.sqrt(2)
+    below = np.flatnonzero(magnitude[:top] < target)
+    if not below.size:
+        raise ValueError(f"chain: gain is within 3 dB of its peak down to {CHAIN_GRID[0]:g} Hz")
+    low, high = math.log(CHAIN_GRID[below[-1]]), math.log(CHAIN_GRID[below[-1] + 1])
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if abs(complex(chain_gain(math.exp(middle), first, second, mode))) < target:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)

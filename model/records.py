@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import json
+import math
 import statistics
 import sys
 from pathlib import Path
@@ -16,6 +17,10 @@ OFFSETS     = [-25e-3, -20e-3, -10e-3, -5e-3, 5e-3, 10e-3, 20e-3, 25e-3]
 TEST_WAIT   = 500e-6
 LIMIT       = 25e-3
 CORNERS     = ("tt", "slow", "fast")
+CHAIN_RECORD  = "chain_parameters.json"
+CHAIN_FIGURES = ("transistor_chain_fhp_hz", "transistor_chain_gain_db",
+                 "stage1_transistor_gain_db", "stage2_transistor_gain_db")
+GAIN_HZ     = 20e3
 
 
 def fail(message):
@@ -34,6 +39,27 @@ def load(folder):
         runs[path.parent.name] = (record["corner"], record["seed"], p)
     if not runs:
         fail(f"no parameters.json below {folder}")
+    return runs
+
+
+def load_chain(folder):
+    """{run folder name: (corner, seed, stage 1, stage 2, figures)} of every chain model run."""
+    runs = {}
+    for path in sorted(Path(folder).glob(f"**/{CHAIN_RECORD}")):
+        try:
+            record = json.loads(path.read_text())
+            first = model.Parameters.from_dict(record["stage1"])
+            second = model.Parameters.from_dict(record["stage2"])
+            figures = {name: float(record["figures"][name]) for name in CHAIN_FIGURES}
+            corner, seed = str(record["corner"]), str(record["seed"])
+        except (ValueError, KeyError, TypeError) as error:
+            fail(f"{path}: {error}")
+        garbled = [name for name, value in figures.items() if not math.isfinite(value)]
+        if garbled:
+            fail(f"{path}: {', '.join(garbled)} not a number")
+        runs[path.parent.name] = (corner, seed, first, second, figures)
+    if not runs:
+        fail(f"no {CHAIN_RECORD} below {folder}")
     return runs
 
 
@@ -96,12 +122,52 @@ def settling_record(runs, corner):
     return table(["Input offset, mV", "Time to 25 mV, us", "Offset at 500 us, mV"], rows)
 
 
+def chain_lines(first, second, figures):
+    """(label, value, decimals) of one corner's chain record."""
+    f_first, f_second = model.highpass_corner_hz(first), model.highpass_corner_hz(second)
+    chain_db = float(model.chain_gain_db(GAIN_HZ, first, second))
+    return [
+        ("stage 1 f_hp, Hz",              f_first, 0),
+        ("stage 2 f_hp, Hz",              f_second, 0),
+        ("f_hp2 / f_hp1",                 f_second / f_first, 3),
+        ("chain f_hp, model, Hz",         model.chain_highpass_corner_hz(first, second), 0),
+        ("chain f_hp, first order, Hz",   model.cascade_corner_hz(f_first, f_second), 0),
+        ("chain f_hp, transistors, Hz",   figures["transistor_chain_fhp_hz"], 0),
+        ("stage 1 gain, model, dB",       float(model.gain_db(GAIN_HZ, first)), 2),
+        ("stage 1 gain, transistors, dB", figures["stage1_transistor_gain_db"], 2),
+        ("stage 2 gain, model, dB",       float(model.gain_db(GAIN_HZ, second)), 2),
+        ("stage 2 gain, transistors, dB", figures["stage2_transistor_gain_db"], 2),
+        ("chain gain, model, dB",         chain_db, 2),
+        ("chain gain, transistors, dB",   figures["transistor_chain_gain_db"], 2),
+        ("gain error, dB",                abs(chain_db - figures["transistor_chain_gain_db"]), 3),
+        ("stage 1 pole, kHz",             model.output_pole_hz(first) / 1e3, 1),
+        ("stage 2 pole, kHz",             model.output_pole_hz(second) / 1e3, 1),
+    ]
+
+
+def chain_record(runs):
+    chosen = {}
+    for corner, seed, first, second, figures in runs.values():
+        if not seed:
+            chosen.setdefault(corner, chain_lines(first, second, figures))
+    missing = [c for c in CORNERS if c not in chosen]
+    if missing:
+        fail(f"no chain run at {', '.join(missing)}")
+    rows = []
+    for number, (label, _, decimals) in enumerate(chosen[CORNERS[0]]):
+        rows.append([label] + [f"{chosen[c][number][1]:.{decimals}f}" for c in CORNERS])
+    return table(["Figure, at 20 kHz for gains", *CORNERS], rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model records from parameters.json files")
-    parser.add_argument("record", choices=["gain", "spread", "settling"])
+    parser.add_argument("record", choices=["gain", "spread", "settling", "chain"])
     parser.add_argument("folder")
     parser.add_argument("--corner", default="tt", choices=CORNERS)
     args = parser.parse_args(argv)
+    if args.record == "chain":
+        print(chain_record(load_chain(args.folder)))
+        return 0
     runs = load(args.folder)
     if args.record == "gain":
         print(gain_record(runs))

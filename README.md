@@ -210,8 +210,9 @@ extraction with its parallel fingers merged), `make core`, `make plot`,
 `make model`, `make flow`, `make gmid` (the gm/ID tables in doc/gmid/), and,
 outside CI, `make crossings` (doc/crossings.rst), `make supply-stop` (the
 1 ohm deck that stopped at pulse edges before the bidi bridge), `make
-model-gain`, `make model-spread`, `make model-settling`, `make model-range`
-and `make datasheet` (the curves of doc/datasheet.rst). `.ci/run` installs what it needs,
+model-gain`, `make model-spread`, `make model-settling`, `make model-range`,
+`make model-chain` (the chain's model at the three corners) and `make
+datasheet` (the curves of doc/datasheet.rst). `.ci/run` installs what it needs,
 builds the logic and the extracted core, runs the tests and `signoff run` on
 each configuration in signoff/ side by side, and prints signoff/pending.
 
