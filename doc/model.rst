@@ -259,8 +259,122 @@ the work tree the model bench read f_hp of 3319 Hz at tt, 3255 Hz at slow
 and 3215 Hz at fast, so hp_corner fails at every corner (``signoff sim -j 2``
 of the model bench on the copy, 66 s for the three corners).
 
-9 Limits of the model
----------------------
+9 The chain
+-----------
+
+purecouple_chain places stage 2 (pc_core2) behind the drawn core. Stage 1
+drives 1.5 pF of MIM, 60 fF of wiring, stage 2's input pair and the window on
+each output, and stage 2 drives the 2 pF load. Each stage is described by the
+equations of section 1 with its own parameters, so its gain A1(f) or A2(f) is
+its open-loop gain divided by one plus its loop gain. Stage 1 is fitted with
+its chain load on its outputs, so its Cout holds stage 2's input and the
+window, and the chain's gain is the product A1(f) A2(f).
+
+The chain's high-pass corner is the frequency below the band at which the
+magnitude of A1 A2 lies 3 dB under its peak. For two first-order high-passes at f1 and
+f2 it solves a quadratic in f squared::
+
+    f_c^2 = ( f1^2 + f2^2 + sqrt( (f1^2 + f2^2)^2 + 4 f1^2 f2^2 ) ) / 2
+
+which gives 1.554 f1 for equal corners and 1.071 f1 for f2 = 0.28 f1. The
+inner zero and pole of each servo and both output poles leave no closed form,
+so the model brackets the crossing on a grid of 200 points a decade from 1 Hz
+to 10 MHz and bisects it in log frequency.
+
+The chain_model bench (``model/chain_bench.py``, in
+``signoff/purecouple_chain.toml``) fits both stages at each corner from the
+block runs below, with pc_core extracted and every other block from its
+schematic. Each stage is fitted by the same code and the same superposition
+as the single stage in section 2.
+
+=====================  ==============================================================
+Parameter              Block run
+=====================  ==============================================================
+servo tails            both dividers on one pulse, fed from pc_bias and pc_bias2
+                       (model/chain_tail.sp), with the windows of section 2
+operating point        both stages, the biases and the window in one deck
+                       (model/chain.sp), normal tails, solved by Newton from the
+                       voltages that a 10 ms run from rest with test-mode tails
+                       reached (model/chain_settle.sp)
+both stages            chain.sp ac: input drive, drive at each stage's breaks,
+                       current into each stage's outp, test-mode input drive;
+                       stage 2's servo response is taken per volt at its own input
+injector ranges        injector deck for stage 1, model/injector2.sp for stage 2 with
+                       its input held at stage 1's outputs
+transistor chain gain  chain.sp input drive, output over input, both loops closed
+=====================  ==============================================================
+
+The core deck's pseudo-transient stopped with a time step too small on the
+chain's circuit at tt, and ran through or stopped there as lines that do not
+touch the circuit (the copies of Cc) were added or removed. From rest stage
+1's outputs start near ground, the window holds stage 2's tails and the held
+tails float, so chain_settle.sp holds the window open. chain.sp then solves
+every operating point on the whole circuit without that source, and raises an
+error if either stage's outputs lie more than 50 mV from vcm. At fast, where
+the pseudo-transient ran through, a first version of the bench that used it
+printed the same figures to five digits (``signoff sim`` at fast, not
+committed). Stage 1's parameters in the chain agree within 0.2% with those of
+the model bench except Cout and the output pole, and its f_hp differs by 0.03
+Hz at tt.
+
+The table gives stage 2's parameters from the same run as the figures below.
+
+=========================  =======  =======  =======
+Stage 2 parameter          tt       slow     fast
+=========================  =======  =======  =======
+gm1, mS                    0.452    0.461    0.427
+R/2, kOhm                  163.2    178.8    148.1
+Rout, MOhm                 12.89    13.06    12.85
+Cout, pF                   2.20     2.21     2.20
+k, uS                      23.65    22.00    25.30
+k (R/2 || Rout)            3.81     3.88     3.70
+gm_s, nS                   15.97    16.92    14.22
+=========================  =======  =======  =======
+
+The next table gives the chain's figures at each corner with 2 pF on each
+output, from ``make model-chain`` on commit c66b395
+(``signoff sim -j 2 signoff/purecouple_chain.toml chain_model`` and
+``model/records.py chain``). The rows chain_hp_corner (0.4 to 2.5 kHz) and
+chain_model_gain (at most 0.5 dB) judge the model's chain corner and the gain
+error. The transistor figures are read from the chain deck's input drive,
+the corner between its points at 20 a decade.
+
+=============================  =====  =====  =====
+Figure                         tt     slow   fast
+=============================  =====  =====  =====
+stage 1 f_hp, Hz               1661   1636   1599
+stage 2 f_hp, Hz               484    474    465
+f_hp2 / f_hp1                  0.291  0.290  0.291
+chain f_hp, model, Hz          1778   1746   1726
+chain f_hp, first order, Hz    1788   1759   1721
+chain f_hp, transistors, Hz    1781   1743   1733
+stage 1 gain, model, dB        48.34  49.23  47.00
+stage 1 gain, transistors, dB  48.23  49.13  46.88
+stage 2 gain, model, dB        37.24  38.17  35.95
+stage 2 gain, transistors, dB  37.11  38.04  35.82
+chain gain, model, dB          85.58  87.40  82.95
+chain gain, transistors, dB    85.34  87.17  82.69
+gain error, dB                 0.239  0.229  0.254
+stage 1 pole, kHz              201.5  176.9  233.4
+stage 2 pole, kHz              448.7  408.7  494.5
+=============================  =====  =====  =====
+
+The model's chain corner lies within 7 Hz of the transistors' at every
+corner, and f_hp2 stays at 0.29 f_hp1, under the third that the architecture
+allows (purecouple architecture, section 12). The first-order formula with
+the two stages' f_hp comes within 0.8% of the numerical corner. The chain's
+model gain reads 0.23 to 0.25 dB above the transistors, the sum of each
+stage's error of 0.10 to 0.14 dB, which has the cause given in section 3.
+The run took 52 s of wall time for the three corners with ``-j 2``, about
+25 s a corner, of which the transient of both dividers takes 15 s.
+
+The chain model has not been run on mismatch samples or in test mode against
+the transistors. Its operating point holds the window passing, and its
+transistor gain is the small-signal response of both stages and not the
+chain tester's.
+
+10 Limits of the model
+----------------------
 
 The fitted inner zero and pole hold the servo response within a few percent
 up to 50 kHz. Above that the normal-mode servo response falls faster than one

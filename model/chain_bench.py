@@ -42,7 +42,6 @@ def figures(first, second, transistor_gain, transistor_corner_hz, stage_gains):
         "stage2_transistor_gain_db":  db(stage_gains[1]),
         "stage1_pole_hz":             model.output_pole_hz(first),
         "stage2_pole_hz":             model.output_pole_hz(second),
-        "stage2_offset_range_mv":     1e3 * model.offset_range(second),
     }
 
 
