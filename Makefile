@@ -57,7 +57,6 @@ signoff: logic extracted
 # ---- the chained stage ---------------------------------------------------------
 # CI runs the chain's tester at tt. Its corners and mismatch samples, and the
 # whole chain in each mode, are run here and recorded in the README.
-CHAIN := signoff/purecouple_chain.toml
 
 chain: logic extracted
 	signoff sim tools/chain_whole.toml $(CHAIN_WHOLE) --corner tt
