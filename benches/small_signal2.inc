@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------
-* small_signal2.inc        supplies, servo tails, bias and loads of stage 2
+* small_signal2.inc        supplies, servo tails, biases and loads of stage 2
 * ------------------------------------------------------------------------------
 * The deck sets the input sources and the pc_core2 instance XCORE.
 .include blocks/pc_bias.spice
+.include blocks/pc_bias2.spice
 
 * ---- supplies and reference ----------------------------------------------------
 VDD    vdd_src 0     dc {vdd} ac 0
@@ -18,12 +19,11 @@ XMD    ndiv  ndiv    vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
 XMT1   itail1 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
 XMT2   itail2 ndiv   vss   vss   sg13_hv_nmos  w=10u  l=12u  ng=1
 
-* ---- bias and the divider's dump path ------------------------------------------
-* Stand-in for pc_bias2: vtail2 from pc_bias's tail diode, vcasn2 ideal.
-XBIAS  iref vcm vcasn vcasp vbp vtail2 vbn iout vdd vss               pc_bias
-ECASN2 vcasn2 nofs   vcm   0     1
-VOFS2  nofs  0       0.3
+* ---- biases and the dividers' dump paths ---------------------------------------
+XBIAS  iref vcm vcasn vcasp vbp vtail vbn iout vdd vss                pc_bias
+XBIAS2 vbp vcasp vcm vcasn2 vtail2 iout2 vdd vss                     pc_bias2
 XMI    vss   vss     iout  vdd   sg13_hv_pmos  w=2u   l=1u   ng=1
+XMI2   vss   vss     iout2 vdd   sg13_hv_pmos  w=2u   l=1u   ng=1
 
 * ---- loads ---------------------------------------------------------------------
 CLP    outp  vss     {cload}
