@@ -5,6 +5,7 @@
 .include blocks/pc_core.spice
 .include blocks/pc_core2.spice
 .include benches/chain_signal.inc
+.include benches/chain_nodeset.inc
 
 * ---- input, 1.6 V common mode through the sensor resistance --------------------
 VCM    cm    0       1.6
@@ -16,12 +17,12 @@ RSN    sn    inn     1k
 .control
 set num_threads=1
 
-* Operating point by a 100 ms pseudo-transient with gear and 0.1 pS node
-* shunts, as in purecouple's ac bench. Its steps are 1 us, because with 10 us
-* the pseudo-transient stopped with a time step too small at tt as the
-* window's comparators settled.
-option method=gear rshunt=1e13
-optran 0 0 0 1u 100m 0
+* The operating point comes from the reset tails' pseudo-transient and
+* Newton from its nodesets (chain_rest.inc). The 100 ms pseudo-transient of
+* purecouple's ac bench took 3 minutes a run here, in 1 us steps, since with
+* 10 us steps it stopped with a time step too small as the window's
+* comparators settled.
+.include benches/chain_rest.inc
 
 ac dec 40 10 10meg
 let vd = db(v(outp) - v(outn))
