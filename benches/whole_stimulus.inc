@@ -33,8 +33,17 @@ ACLK   ctl       clk  osc50
 
 * ---- reset and test ------------------------------------------------------------
 * The logic holds the pulse high for t_stretch after rst_n rises, so the
-* divider leaves reset at t_release.
+* divider leaves reset at t_release. A deck that sets t_rerun pulls rst_n low
+* again there for t_rerun_low.
+.param t_rerun     = 0
+.param t_rerun_low = 2u
+.if (t_rerun > 0)
+VRST   rst_a     0    pwl(0 0 {t_release-t_stretch} 0 {t_release-t_stretch+1n} 1
++                         {t_rerun} 1 {t_rerun+1n} 0 {t_rerun+t_rerun_low} 0
++                         {t_rerun+t_rerun_low+1n} 1)
+.else
 VRST   rst_a     0    pwl(0 0 {t_release-t_stretch} 0 {t_release-t_stretch+1n} 1)
+.endif
 ACTL   [rst_a test_a]  [rst_n test]  bridge_in
 .model bridge_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=50p fall_delay=50p)
 

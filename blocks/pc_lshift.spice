@@ -14,6 +14,14 @@ XMN2   b     inb    vss   vss   sg13_hv_nmos  w=12u   l=0.45u  ng=3   $ as XMN1
 XMP1   a     b      vdd   vdd   sg13_hv_pmos  w=1u    l=0.4u   ng=1   $ 205 uA from 3.6 V, ss 0 C
 XMP2   b     a      vdd   vdd   sg13_hv_pmos  w=1u    l=0.4u   ng=1   $ as XMP1
 
+* ---- power-up state ------------------------------------------------------------
+* The logic's pulse has no hold on the latch below the hv nmos threshold, so
+* the latch is made to power up in reset, as the pulse then stands. b rises
+* with vdd and a stays low before the pmos conduct. Left to mismatch, it came
+* up either way and flipped in the middle of the supply ramp.
+XCB    b     vdd    cap_cmim  w=2.6u  l=2.6u                          $ 10 fF, b at 0.6 vdd before the pmos conduct
+XCA    a     vss    cap_cmim  w=2.6u  l=2.6u                          $ 10 fF, loads a as XCB loads b
+
 * ---- first inverters -----------------------------------------------------------
 XMN3   c     b      vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1   $ light load on the latch
 XMP3   c     b      vdd   vdd   sg13_hv_pmos  w=2u    l=0.4u   ng=1
