@@ -8,12 +8,12 @@
 
 * ---- sequence ------------------------------------------------------------------
 * The offset is there from power-up, so the outputs leave reset settled. At
-* release they move by about 2.5 mV in common mode and return with the
-* normal-mode servo's time constant of about 100 us, while the injector gates
-* stay within 0.2 mV of their reset level. The short reset comes one time
-* constant after release. The logic stretches it to 152 us, and the outputs
-* are read 100 us after the second release, as long after it as the first
-* release is followed before the short reset.
+* release their common mode moves by about 2.5 mV and returns with the
+* normal-mode servo's time constant of about 100 us, while the injector
+* gates stay within 0.2 mV of their reset level. Normal mode has settled one
+* time constant after release, when the 2 us reset comes. The logic
+* stretches it to 152 us, and the outputs are read 100 us after the second
+* release.
 .param t_ramp    = 10u
 .param t_release = 160u
 .param t_short   = 260u
@@ -59,9 +59,7 @@ let rerun_outp_mv = abs(p_read) * 1e3
 let rerun_outn_mv = abs(n_read) * 1e3
 let rerun_mv = (rerun_outp_mv + rerun_outn_mv + abs(rerun_outp_mv - rerun_outn_mv)) / 2
 
-* ---- the short reset took ------------------------------------------------------
-* The preset must act in the short reset, and the pulse must stay high until
-* the stretch ends.
+* ---- preset and stretch in the short reset -------------------------------------
 let holdb_share = v(xtop.holdb) / v(vdd)
 meas tran holdb_low min holdb_share from=$&t_short to=$&t_second
 let preset_holdb_pct = holdb_low * 100

@@ -11,8 +11,9 @@
 .param t_stop     = 450u
 .param t_free     = 200u
 * With 0.5 us steps one saturated run at tt stopped with a time step too
-* small at vdd during the ramp, as the detect timer's first inverter began
-* to switch (Design failures, section 12).
+* small during the ramp, where one step held the detect timer's whole edge
+* and its solve ended in NaN. 0.25 us only moves such stops, and under
+* mismatch a few runs still stop in the ramp (Design failures, section 13).
 .param t_step_max = 0.25u
 .param cload      = 2p
 

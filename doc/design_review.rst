@@ -12,16 +12,17 @@ specification, gave three more cases, R1 to R3, which were then checked
 against the first benches. The first CI runs of the whole circuit were then
 read as a review, with one fresh reviewer reading the revised plan, which gave
 DR8 to DR14. The divider's gate follower, a change of its topology, was read
-by one more fresh reviewer, who gave D1 to D4. The landed design was then
-read once more as a review, which gave DR15 to DR17. A reset-mode leak
-across each servo's Miller capacitor, proposed for DR16, was read against
-the specification by another fresh reviewer, who gave S1 to S6. The leak was
-not built, and the windowed preset that the same review recommended was
-built in its place (Design failures, section 12). One more fresh reviewer
-then read the preset as built and gave S7 to S10. The table gives each failing case, its severity,
-the fix or the reason for none, and the test or run that covers it. Runs are
-``signoff sim`` of the schematic at the corner named, or the whole
-``signoff run`` where the column says CI.
+by one more fresh reviewer, who gave D1 to D4. The landed design was then read
+once more as a review, which gave DR15 to DR17. A reset-mode leak across each
+servo's Miller capacitor, proposed for DR16, was read against the
+specification by another fresh reviewer, who gave S1 to S6. The leak was not
+built, and the windowed preset that the same review recommended was built in
+its place (Design failures, section 12). One more fresh reviewer then read the
+preset as built and gave S7 to S10. A later review of the whole circuit gave
+DR18 to DR21, of which the table holds DR18 and DR21. The table gives each
+failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. Runs are ``signoff sim`` of the schematic at the corner
+named, or the whole ``signoff run`` where the column says CI.
 
 .. list-table::
    :header-rows: 1
@@ -371,3 +372,28 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - moderate
      - S1 and S5 now give the built values.
      - reset bench (CI).
+   * - DR18
+     - A short reset while running: the preset empties Cc whenever the
+       pulse stays high for a few microseconds, so a 20 us reset from
+       settled normal mode left both outputs 1.12 V below vcm 600 us after
+       release (scratch runs of the review at tt on commit 4ca28ae).
+     - serious
+     - pc_pulse holds the pulse high for 7,500 clocks after rst_n rises
+       (12,500 in the chain), so every reset lasts at least 150 us.
+     - rerun bench, a 2 us reset 100 us after release, read 100 us after
+       the stretched reset: 3.53, 2.76 and 4.92 mV at tt, slow and fast
+       (row reset_short, ``signoff sim`` on commit fcaad56); the logic
+       bench's stretch checks (row logic_bench, CI).
+   * - DR21
+     - The tester stopped 6.8 to 7.1 us into power-up at slow, with the
+       input common mode at 1.75 V and on one mismatch sample at -25 mV,
+       with a time step of 1.25e-20 s.
+     - serious
+     - pc_lshift's latch powered up against the pulse and flipped in the
+       ramp, and a solve across the flip ended in NaN, from which ngspice's
+       retries never recover. The latch now powers up in reset through
+       10 fF from b to vdd and from a to vss (Design failures, section 13).
+     - power-up bench at 1.45 and 1.75 V at every corner and with ten
+       samples at slow (rows powerup_settle, powerup_settle_mc,
+       powerup_shifter and powerup_shifter_mc, ``signoff sim`` on commit
+       fcaad56); the tester at slow with -25 mV and ten samples.

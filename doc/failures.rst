@@ -446,7 +446,7 @@ and the gain-stage core are unchanged, and the figures without mismatch
 moved by less than 0.01 mV. The table gives both runs, before the change
 (commit d1fe35a) and after it (commit 12d5f82).
 
-==========================  ===========  ===========  ===========  ====
+==========================  ===========  ===========  ===========  ===========
 range_mv over ten samples   slow before  slow after   fast before  fast after
 ==========================  ===========  ===========  ===========  ===========
 mean, mV                    41.07        40.91        41.47        41.31
@@ -686,7 +686,133 @@ normal mode therefore left both outputs 1.12 V below vcm 600 us after
 release, and one of 60 us left them 0.27 V below, while the same 20 us reset
 with the preset held off stayed within 4.9 mV (the reviewer's scratch runs
 of the whole circuit at tt with a 10 ns step, on commit 4ca28ae). The
-datasheet now requires every reset, not only the one at power-up, to last
-150 us after the supplies and the reference are valid. A stretch of every
-reset to 7500 clocks in pc_pulse would remove the requirement and was not
-built.
+datasheet then required every reset, not only the one at power-up, to last
+150 us after the supplies and the reference are valid. pc_pulse now holds the
+pulse high for 7,500 clocks after rst_n rises, so a reset of any length lasts
+at least 150 us. The rerun bench pulls rst_n low for 2 us in normal mode,
+100 us after release, with 20 mV of input offset from power-up. 100 us after
+the stretched reset ends, the outputs lie 3.53, 2.76 and 4.92 mV from vcm at
+tt, slow and fast, within 1 uV of their distance 100 us after the first
+release (row reset_short, ``signoff sim`` of the rerun bench at each corner on
+commit fcaad56). Both outputs sit on the same side of vcm, so the figure is
+the common-mode step of a release, which decays with the normal-mode servo,
+and not a charge left on the integrators. At fast the same figure came with
+the short reset 50, 100 and 200 us after release (4.915 mV each, scratch runs
+of the bench).
+
+13 Time step too small during the supply ramp
+---------------------------------------------
+
+The tester stopped 6.8 to 7.1 us into power-up at slow, with the input common
+mode at 1.75 V and on one mismatch sample, with a time step of 1.25e-20 s.
+A 20 us power-up deck with the tester's sequence reproduces it at
+6.79354 us, at slow and 1.75 V, with rst_n rising at release as the decks did
+before the stretch (scratch run on commit 84381c6).
+
+At that time pc_lshift's latch is flipping. It powered up with a high and b
+low, so phi low, while the pulse, which follows vdd_logic through the kit
+buffer, stood far below the hv NMOS threshold. As the pulse crosses XMN1's
+threshold near 0.73 V the latch flips to reset. At the last accepted point,
+a 0.75 ns step, a and b stand at 1.09 and 0.98 V, and a falls at 0.18 V/ns,
+twice as fast as one step earlier. With ``set ngdebug`` ngspice reports
+"non-convergence, node vdd is nan" at every convergence test from there on,
+so the first solve past 6.79354 us, across the rest of the flip, diverged to
+NaN. vdd is only the first node of the matrix, which is also where the
+"trouble with node vdd" of some stops came from.
+
+ngspice does not recover from such a solve. After a failed solve the transient
+loop steps back and tries an eighth of the step, but it starts from the last
+Newton iterate. SPICE's own devices predict their first iterate from their
+stored states, while the kit's MOS (PSP103, loaded through OSDI) are evaluated
+at the last iterate, and PSP103's Verilog-A has no $limit on any voltage (read
+in ngspice's source for the transient loop, the Newton iteration and the OSDI
+loader, and in the kit's PSP103 Verilog-A). Every retry therefore evaluates
+the transistors at NaN and fails, down to delmin/8. More Newton iterations or
+another gmin cannot help, since ngspice takes at least 100 iterations a solve
+in any case and gmin does not remove a NaN. trap, reltol, vntol, another step
+limit, 1 fF more on a node or a PWL for the bridge only change which step
+lands on the flip.
+
+Without mismatch the latch flips at every corner, at the time below (scratch
+runs of the 20 us deck at 1.75 V on commit 84381c6). Over the tester's ten
+samples at slow, five powered up in reset and five flipped, at 7.03 to
+7.12 us.
+
+=============================  ========  ========  ========
+Latch flip in the ramp         tt        slow      fast
+=============================  ========  ========  ========
+time, us                       5.49      6.80      4.02
+pulse, V                       0.656     0.731     0.530
+=============================  ========  ========  ========
+
+Whether a flip stops the run depends on the step sequence. Of 93 runs of the
+20 us deck with rst_n rising at release (common mode 1.45 to 1.75 V in
+10 mV steps at each corner), two stopped, at slow and 1.75 V at 6.79 us and
+at fast and 1.62 V at 4.02 us, each at the flip. Of 93 runs with the present
+stimulus, rst_n rising at the end of the ramp, none stopped (scratch runs on
+commit 84381c6).
+
+The latch now powers up in reset, as the logic's pulse stands through every
+reset. 10 fF from b to vdd (XCB) and 10 fF from a to vss (XCA) hold b near
+0.6 vdd and a near 0.15 vdd in the first microsecond of the ramp, before
+the PMOS conduct, so XMP2 wins, and the pulse only confirms the state when it
+crosses XMN1's threshold. The latch's first flip is then the release edge at
+full supply, which the bridge announces with breakpoints. XCA loads a as XCB
+loads b. All 186 runs of both stimuli above ran through with the latch in
+reset through the ramp, and so did the ten samples at slow (scratch runs on
+commit fcaad56).
+
+The capacitors slow both latch nodes. The table below gives the pulse rows
+before and after (``signoff sim`` of the pulse bench at each corner on
+commits 84381c6 and fcaad56).
+
+=============================  ===============  ===============  ===============
+Figure, before / after         tt               slow             fast
+=============================  ===============  ===============  ===============
+pulse_skew_rise, ns            0.057 / 0.106    0.046 / 0.092    0.063 / 0.107
+pulse_skew_fall, ns            0.058 / 0.106    0.047 / 0.092    0.064 / 0.108
+pulse_width, ns                0.006 / 0.056    0.024 / 0.020    0.023 / 0.068
+=============================  ===============  ===============  ===============
+
+The rows allow 0.3 and 0.5 ns. With the two dividers of the chain the skew
+reads 0.101 ns at most. The capacitors take 13.5 um2 of cap_cmim and draw
+2 C vdd f from vdd, about 0.2 uA in test mode and 0.01 uA in normal mode at
+3.3 V. They add two devices with area mismatch to the draw, so the samples
+after them in the netlist are not the draws of the same number before. phi
+now rises early in the ramp, so the preset window opens earlier and the
+outputs settle in reset 1 to 3 us sooner: 83.2, 88.8 and 78.2 us against
+85.1, 91.4 and 79.4 us at tt, slow and fast (power-up bench at 1.75 V on
+commit fcaad56, and with the shifter of commit 84381c6).
+
+The power-up bench runs the whole circuit with its logic from power-up to
+5 us past release, at 1.45 and 1.75 V. Its rows hold the outputs within
+5 mV of vcm before release and phi with vdd from vdd at 1.2 V on, so a latch
+that powers up the other way fails whether or not its flip stops the solver.
+The table below gives its figures (``signoff sim`` of the power-up bench on
+commit fcaad56, ten samples at slow).
+
+=================================  ==============  ==============  ==============
+Figure at 1.45 / 1.75 V            tt              slow            fast
+=================================  ==============  ==============  ==============
+settling in reset, us              81.8 / 83.2     87.0 / 88.8     77.2 / 78.2
+ten samples, us                                    85.8 to 99.1 /
+                                                   87.5 to 100.8
+lowest phi from 1.2 V, % of vdd    99.999          99.998          99.999
+=================================  ==============  ==============  ==============
+
+The start-up bench drives pc_lshift from a kit buffer tied high and steps by
+up to 0.25 us. Its stop at 0.5 us (section 12) ends the same way. With the
+new shifter the saturated-high run at tt still stops there, at 7.75 us, with
+NaN at every test from then on. After steps of 0.29 us the detect node stands
+at 0.99 V and rising, and within the next step it crosses its inverter's
+threshold, while a, holdb and the preset switch, which closes onto an
+integrator held at the rail, all switch. holdb falls in 6 ns in a run with a
+2 ns step limit. There is no latch, but one step holds the whole edge. At
+0.25 us the bench's rows run at every corner. Over ten samples at each
+corner, one run of 30 stopped in the ramp with the shifter of commit
+84381c6, at its flip, and two with the new one, at 3.7 and 4.4 us. The one
+examined, at slow, stopped as the kit buffer's output first rose with
+vdd_logic (``signoff sim`` of the bench with ten samples through a scratch
+configuration, commit fcaad56). The bench's step only moves these stops. A
+limit of 10 ns, as in the whole-circuit decks, took 4.4 min a corner against
+14 s, and was not kept.
