@@ -406,13 +406,17 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - README, section 3; the run-time table of the CI run; make
        chain-tester-corners and chain-tester-mc.
    * - DR18
-     - A short reset asserted while the part runs empties the integrators
-       through the preset and leaves the outputs railed for milliseconds.
+     - A short reset while running: the preset empties Cc whenever the
+       pulse stays high for a few microseconds, so a 20 us reset from
+       settled normal mode left both outputs 1.12 V below vcm 600 us after
+       release (scratch runs of the review at tt on commit 4ca28ae).
      - serious
-     - pc_pulse holds the pulse high for 7,500 clocks (12,500 in the chain)
-       after rst_n rises, and an rst_n that falls again restarts the count.
-     - logic bench with one-clock, 1 us, long and repeated resets (CI); row
-       reset_short, a 2 us reset from settled normal mode.
+     - pc_pulse holds the pulse high for 7,500 clocks after rst_n rises
+       (12,500 in the chain), so every reset lasts at least 150 us.
+     - rerun bench, a 2 us reset 100 us after release, read 100 us after
+       the stretched reset: 3.53, 2.76 and 4.92 mV at tt, slow and fast
+       (row reset_short, ``signoff sim`` on commit fcaad56); the logic
+       bench's stretch checks (row logic_bench, CI).
    * - DR19
      - The start-up rows have no mismatch samples.
      - minor
@@ -428,10 +432,15 @@ the fix or the reason for none, and the test or run that covers it. Runs are
        with rows. make datasheet draws the chain's curves as well.
      - rows range_op_outputs and range_op_drift (CI); make datasheet.
    * - DR21
-     - The tester stops during the supply ramp at slow with the input common
-       mode at 1.75 V and on one mismatch sample with -25 mV.
+     - The tester stopped 6.8 to 7.1 us into power-up at slow, with the
+       input common mode at 1.75 V and on one mismatch sample at -25 mV,
+       with a time step of 1.25e-20 s.
      - serious
-     - pc_lshift's latch flipped mid-ramp from the state it powered up in,
-       and the solve across the flip failed. The latch now powers up in
-       reset (Design failures, section 18).
-     - rows powerup_settle and powerup_settle_mc.
+     - pc_lshift's latch powered up against the pulse and flipped in the
+       ramp, and a solve across the flip ended in NaN, from which ngspice's
+       retries never recover. The latch now powers up in reset through
+       10 fF from b to vdd and from a to vss (Design failures, section 18).
+     - power-up bench at 1.45 and 1.75 V at every corner and with ten
+       samples at slow (rows powerup_settle, powerup_settle_mc,
+       powerup_shifter and powerup_shifter_mc, ``signoff sim`` on commit
+       fcaad56); the tester at slow with -25 mV and ten samples.
