@@ -11,9 +11,12 @@
 * As purecouple's start-up bench, with all four servos held through the ramp
 * and the rated 25 mV of input offset of either sign from power-up.
 .param t_ramp     = 10u
-.param t_stop     = 320u
+.param t_stop     = 350u
 .param t_free     = 300u
-.param t_step_max = 0.25u
+* Steps of 0.1 us. At 0.25 us, as in purecouple's bench, two of nine runs at
+* slow stopped with a time step too small in reset, 64 and 75 us in, and a
+* rerun with every node saved ran through (Design failures, section 19).
+.param t_step_max = 0.1u
 .param cload      = 2p
 .param offset     = 0
 
@@ -75,6 +78,7 @@ SZ2N   xtop.xcore2.xsn.z   plate2n    hold_z  0  hold_switch
 .model hold_switch sw(vt=0.5 vh=0 ron=10 roff=1e14)
 
 .csparam t_stop={t_stop} t_free={t_free} t_step_max={t_step_max} t_ramp={t_ramp}
+.csparam t_check={t_stop-100u}
 .csparam supply={vdd}
 
 .control
@@ -103,9 +107,12 @@ let working_check = $working_xcore.xsp_z + $working_xcore.xsn_z + $working_xcore
 * ---- railed low, railed high, saturated low, saturated high, each offset sign ---
 alterparam hold_gate = 1
 alterparam hold_plate = 1
-let run = 0
-foreach sign 1 -1
-  alterparam offset = {25m * $sign}
+foreach side 1 2
+  if $side = 1
+    alterparam offset = 25m
+  else
+    alterparam offset = -25m
+  end
   foreach state 1 2 3 4
     if $state = 1 | $state = 2
       alterparam plate_1p = $working_xcore.xsp_z
@@ -133,32 +140,40 @@ foreach sign 1 -1
     reset
     tran $&t_step_max $&t_stop 0 $&t_step_max uic
 
-    * A run whose outputs are not within 5 mV of vcm at its end defines no
-    * figure, so the print below stops with an error.
-    let errp = abs(v(outp) - v(xtop.vcm))
-    let errn = abs(v(outn) - v(xtop.vcm))
+    * Settling is read against each output's level at the end of the run, as
+    * in purecouple's start-up bench, since under mismatch stage 2's servos
+    * hold the outputs a few millivolts from vcm. A run whose outputs still
+    * move by 1 mV over its last 100 us, or rest more than 15 mV from vcm,
+    * defines no figure, so the print below stops with an error.
+    meas tran outp_end find v(outp) at=$&t_stop
+    meas tran outn_end find v(outn) at=$&t_stop
+    meas tran outp_before find v(outp) at=$&t_check
+    meas tran outn_before find v(outn) at=$&t_check
+    meas tran vcm_end find v(xtop.vcm) at=$&t_stop
+    let errp = abs(v(outp) - outp_end)
+    let errn = abs(v(outn) - outn_end)
     let err = (errp + errn + abs(errp - errn)) / 2
-    meas tran err_end find err at=$&t_stop
-    if err_end < 5m
+    let moved = max(abs(outp_end - outp_before), abs(outn_end - outn_before))
+    let rest = max(abs(outp_end - vcm_end), abs(outn_end - vcm_end))
+    if moved < 1m & rest < 15m
       meas tran settle when err=5m cross=last
-      set settle_$&run = "$&settle"
+      set settle_$state$side = "$&settle"
     end
-    let run = run + 1
   end
 end
 
 * ---- settling times ------------------------------------------------------------
-* Runs 0 to 3 hold +25 mV and runs 4 to 7 -25 mV, each in the order railed
-* low, railed high, saturated low, saturated high.
+* States 1 to 4 are railed low, railed high, saturated low and saturated
+* high; side 1 holds +25 mV and side 2 -25 mV.
 let times = vector(8)
-let times[0] = $settle_0
-let times[1] = $settle_1
-let times[2] = $settle_2
-let times[3] = $settle_3
-let times[4] = $settle_4
-let times[5] = $settle_5
-let times[6] = $settle_6
-let times[7] = $settle_7
+let times[0] = $settle_11
+let times[1] = $settle_21
+let times[2] = $settle_31
+let times[3] = $settle_41
+let times[4] = $settle_12
+let times[5] = $settle_22
+let times[6] = $settle_32
+let times[7] = $settle_42
 let startup_us = vecmax(times) * 1e6
 print times
 print startup_us

@@ -12,9 +12,10 @@
 .param t_free     = 200u
 * With 0.5 us steps one saturated run at tt stopped with a time step too
 * small during the ramp, where one step held the detect timer's whole edge
-* and its solve ended in NaN. 0.25 us only moves such stops, and under
-* mismatch a few runs still stop in the ramp (Design failures, section 18).
-.param t_step_max = 0.25u
+* and its solve ended in NaN. At 0.25 us one of ten mismatch samples at slow
+* still stopped in the ramp, and at 0.1 us none did (Design failures,
+* section 19).
+.param t_step_max = 0.1u
 .param cload      = 2p
 
 * ---- integrator state ----------------------------------------------------------
@@ -68,6 +69,7 @@ SZN    xtop.xcore.xsn_z    plate_n    hold_z  0  hold_switch
 .model hold_switch sw(vt=0.5 vh=0 ron=10 roff=1e14)
 
 .csparam t_stop={t_stop} t_free={t_free} t_step_max={t_step_max} t_ramp={t_ramp}
+.csparam t_check={t_stop-100u}
 .csparam supply={vdd}
 
 .control
@@ -131,20 +133,29 @@ foreach state 1 2 3 4
   reset
   tran $&t_step_max $&t_stop 0 $&t_step_max uic
 
-  * A run whose outputs are not within 5 mV of vcm at its end defines no
-  * figure, so the print below stops with an error rather than report an
-  * early crossing.
-  let errp = abs(v(outp) - v(xtop.vcm))
-  let errn = abs(v(outn) - v(xtop.vcm))
+  * Each output settles to its own level at rest, which carries its servo's
+  * offset, 3 mV sigma, so under mismatch it can lie more than 5 mV from vcm.
+  * Settling is therefore read against the level at the end of the run. A run
+  * whose outputs still move by 1 mV over its last 100 us, or rest more than
+  * the pre-check's 15 mV from vcm, defines no figure, so the print below
+  * stops with an error rather than report an early crossing.
+  meas tran outp_end find v(outp) at=$&t_stop
+  meas tran outn_end find v(outn) at=$&t_stop
+  meas tran outp_before find v(outp) at=$&t_check
+  meas tran outn_before find v(outn) at=$&t_check
+  meas tran vcm_end find v(xtop.vcm) at=$&t_stop
+  let errp = abs(v(outp) - outp_end)
+  let errn = abs(v(outn) - outn_end)
   let err = (errp + errn + abs(errp - errn)) / 2
+  let moved = max(abs(outp_end - outp_before), abs(outn_end - outn_before))
+  let rest = max(abs(outp_end - vcm_end), abs(outn_end - vcm_end))
   let ccp = v(xtop.ctlp) - v(xtop.xcore.xsp_z)
   let ccn = v(xtop.ctln) - v(xtop.xcore.xsn_z)
   meas tran cc_p find ccp at=$&t_ramp
   meas tran cc_n find ccn at=$&t_ramp
-  meas tran err_end find err at=$&t_stop
   set cc_p_$state = "$&cc_p"
   set cc_n_$state = "$&cc_n"
-  if err_end < 5m
+  if moved < 1m & rest < 15m
     meas tran settle when err=5m cross=last
     set settle_$state = "$&settle"
   end

@@ -9,7 +9,7 @@ VOSP   op        cm   pwl(0 0 {t_step} 0 {t_step+edge} {vos/2})
 VOSN   on        cm   pwl(0 0 {t_step} 0 {t_step+edge} {-vos/2})
 VTST   test_a    0    pwl(0 1 {t_read} 1 {t_read+1n} 0)
 
-.csparam t_release={t_release} t_read={t_read} t_tone={t_tone} t_end={t_end}
+.csparam t_rest={t_release-1u} t_release={t_release} t_read={t_read} t_tone={t_tone} t_end={t_end}
 .csparam t_read0={t_read-5u} t_gain={t_tone+50u}
 
 .control
@@ -28,9 +28,14 @@ save outp outn xtop.vcm inp inn vdd vdd#branch
 * with a time reversal.
 tran 100n $&t_end 0 10n uic
 
-* ---- start-up and pre-check ----------------------------------------------------
-let errp = abs(v(outp) - v(xtop.vcm))
-let errn = abs(v(outn) - v(xtop.vcm))
+* ---- start-up -------------------------------------------------------------------
+* Each output settles to its own level at rest 1 us before release, which
+* under mismatch carries its servo's offset, so settling is read against that
+* level and not against vcm (Design failures, section 19).
+meas tran outp_rest find v(outp) at=$&t_rest
+meas tran outn_rest find v(outn) at=$&t_rest
+let errp = abs(v(outp) - outp_rest)
+let errn = abs(v(outn) - outn_rest)
 meas tran settle_p when errp=5m cross=last from=0 to=$&t_release
 meas tran settle_n when errn=5m cross=last from=0 to=$&t_release
 

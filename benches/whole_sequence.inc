@@ -16,7 +16,7 @@ VOSP   op        cm   pwl(0 0 {t_ramp} {vos/2})
 VOSN   on        cm   pwl(0 0 {t_ramp} {-vos/2})
 VTST   test_a    0    dc {test_level}
 
-.csparam t_release={t_release} t_end={t_end} t_gain={t_tone+40u}
+.csparam t_rest={t_release-1u} t_release={t_release} t_end={t_end} t_gain={t_tone+40u}
 .csparam t_quiet={t_tone-40u} t_tone={t_tone}
 
 .control
@@ -31,9 +31,14 @@ save outp outn xtop.vcm inp inn vdd#branch
 * with a time reversal.
 tran 100n $&t_end 0 10n uic
 
-* ---- start-up and pre-check ----------------------------------------------------
-let errp = abs(v(outp) - v(xtop.vcm))
-let errn = abs(v(outn) - v(xtop.vcm))
+* ---- start-up -------------------------------------------------------------------
+* Each output settles to its own level at rest 1 us before release, which
+* under mismatch carries its servo's offset, so settling is read against that
+* level and not against vcm (Design failures, section 19).
+meas tran outp_rest find v(outp) at=$&t_rest
+meas tran outn_rest find v(outn) at=$&t_rest
+let errp = abs(v(outp) - outp_rest)
+let errn = abs(v(outn) - outn_rest)
 meas tran settle_p when errp=5m cross=last from=0 to=$&t_release
 meas tran settle_n when errn=5m cross=last from=0 to=$&t_release
 
