@@ -917,7 +917,7 @@ vcm crosses 5 mV last during the supply ramp, which fits that reading. The
 new start-up row with ten samples at slow showed the same fault in the
 start-up bench: sample 7's outputs rested 10.1 mV from vcm, no state defined a
 time, and the script printed 3.0 us from an empty vector, which signoff took
-as no value (``signoff sim`` at slow on the work tree of commit 8e1c2f4). A
+as no value (``signoff sim`` at slow on the work tree of commit 3396c8d). A
 known-answer deck confirmed that ``cross=last`` within ``from`` and ``to``
 finds the last crossing (a scratch run).
 
@@ -928,7 +928,7 @@ whose outputs still move by 1 mV over its last 100 us, or rest more than the
 pre-check's 15 mV from vcm, defines no time and stops its script with an
 error. The ten samples at slow then settle in 88.8 to 94.1 us and the
 nominal run in 90.5 us (``signoff sim`` of the start-up bench at slow on the
-work tree of commit 8e1c2f4), against 89.7 us before at the same corner.
+work tree of commit 3396c8d), against 89.7 us before at the same corner.
 
 The same run at 0.25 us steps stopped once in the supply ramp (sample 3 at
 3.7 us), as section 18 describes for the detect timer. At 0.1 us no run of
@@ -936,4 +936,4 @@ purecouple's start-up bench stopped, nor any of the 45 transients of the
 chain's bench at slow with four samples, whose two runs at 0.25 us had
 stopped in reset at 64 and 75 us. The chain's figure is 169.6 us, and
 169.2 to 178.4 us on four samples at slow, against 250 us (``signoff sim`` on
-the work tree of commit 8e1c2f4).
+the work tree of commit 3396c8d).
