@@ -192,11 +192,10 @@ characterised.
 6 Typical curves
 ----------------
 
-The curves are made by tools/datasheet.py (make datasheet) from the run
-folders of the CI run of commit 5e7ec75. They were not made again after the
-integrator preset, the nine-unit tail reference and the finer node shunts,
-which moved the 20 kHz gain by 0.01 dB and the high-pass corner by 0.03 kHz at
-tt (section 4).
+The curves are made by tools/datasheet.py from the run folders of ``make
+datasheet`` on commit bc79c1d, the design with the integrator preset, the
+nine-unit tail reference, the reset stretch and the level shifter's power-up
+state.
 
 Figure 1 gives the differential gain against frequency at the three corners
 (ac bench).
@@ -211,8 +210,7 @@ sigma of 71 Hz (make model-spread, recorded in the model document).
 .. image:: datasheet_corner.png
 
 Figure 3 gives the differential output in test mode after a 20 mV input
-offset step at 260 us (tester at tt, as the sequence stood in that run; the
-step now comes at reset release, 160 us).
+offset step at reset release, 160 us (tester at tt).
 
 .. image:: datasheet_settling.png
 
@@ -230,7 +228,45 @@ pc_bias, pc_divider, pc_lshift and pc_reset are not drawn yet.
 
 .. image:: pc_core_layout.png
 
-8 Not verified yet
+8 purecouple_chain
+------------------
+
+purecouple_chain places a second servo-coupled stage behind purecouple's gain
+stage for 80 dB, with purecouple's pins and default conditions. Stage 2 runs
+at half stage 1's current, and a window comparator holds stage 2's servo
+integrators while stage 1's differential output lies beyond about 36 mV or
+its common mode beyond about 53 mV of vcm, so stage 2 does not wind up while
+stage 1 is overloaded. The logic holds the pulse for 12,500 clocks (250 us)
+after rst_n rises. Stage 1's outputs carry 1.5 pF each on the chip, so that
+stage 1 keeps the reset-loop margin it has with purecouple's rated load.
+
+The table gives the chain's figures at each corner on its schematic leaves
+and the drawn stage 1 core (``signoff sim`` on the work tree of commit
+1e119e5 for the ac bench and the tester at tt, and the runs of ``make
+chain-tester-corners`` for slow). The chain's rows are the project's own.
+
+=====================================  ===========  ===========  ===========  ============
+Parameter                              tt           slow         fast         Limit
+=====================================  ===========  ===========  ===========  ============
+Gain at 20 kHz, 2 pF a side, dB        85.33        87.16        82.69        80 min
+Upper -3 dB frequency, kHz             170.1        156.4        186.5        150 min
+Stage 2 gain at 20 kHz, dB             37.11        38.04        35.81        35 min
+Normal-mode gain, tester, dB           85.11        86.95                     80 min
+Test-mode offset 500 us after 20 mV    0.0041 mV    0.072 mV                  25 mV max
+Supply current, normal mode, uA        186.0        181.8                     200 max
+Start-up in reset, 25 mV, us                        169.6                     250 max
+=====================================  ===========  ===========  ===========  ============
+
+Figure 4 gives the differential gain against frequency of stage 1, stage 2
+and the chain at tt (chain ac bench), and Figure 5 the chain's differential
+output in test mode after the 20 mV step at release, 260 us (chain tester at
+tt). Both come from ``make datasheet`` on commit bc79c1d.
+
+.. image:: datasheet_chain_gain.png
+
+.. image:: datasheet_chain_settling.png
+
+9 Not verified yet
 ------------------
 
 The items below are open. The first stands in signoff/pending with its
@@ -243,6 +279,6 @@ reason, and the others lie outside the specification's rows.
 - pc_bias, pc_divider, pc_lshift and pc_reset are not drawn, pc_pulse is
   placed and routed by the flow apart from the analog layout, and the whole
   circuit is not extracted as one.
-- The reset stretch is shown in the logic's testbench only. No whole-circuit
-  run has yet started from settled normal mode with a short reset and the
-  stretch (section 5).
+- The chain's tester is run in CI at tt only. At slow it meets its rows,
+  at fast one run stopped with a time step too small in test mode, and its
+  mismatch samples have not been run (section 8).
