@@ -169,9 +169,9 @@ the stretch, a 20 us reset from normal mode left the outputs 1.12 V below vcm
 
 Test mode follows reset while test is high. The tails carry 62.5 nA, and
 the loops remove an input offset of up to 25 mV quickly enough for a
-production test. After a 20 mV step the differential output returns within 5 mV in
-264 us at tt (Figure 3, CI run of commit 5e7ec75), and the test-mode offset is read 500 us after
-the step. test passes a two-stage synchroniser, and a change of test never
+production test. After a 20 mV step the differential output returns within
+5 mV in 210 us at tt (Figure 3, the tester of ``make datasheet`` on commit
+bc79c1d), and the test-mode offset is read 500 us after the step. test passes a two-stage synchroniser, and a change of test never
 adds a pulse.
 
 Normal mode is test low. The tails carry 3.9 nA, which puts the high-pass
