@@ -23,6 +23,7 @@ VTST   test_a    0    dc 0
 .include benches/whole_circuit.inc
 
 .csparam t_release={t_release} t_end={t_end} supply={vdd}
+.csparam t_rest={t_release-1u} t_before={t_release-21u}
 
 .control
 set num_threads=1
@@ -43,14 +44,22 @@ meas tran phi_low min phi_share from=$&t_supply to=$&t_release
 let phi_ramp_pct = phi_low * 100
 
 * ---- settling in reset ---------------------------------------------------------
-* Outputs within 5 mV of vcm, as the tester's start-up figures. A run whose
-* outputs are not within 5 mV at release prints no settling time.
-let errp = abs(v(outp) - v(xtop.vcm))
-let errn = abs(v(outn) - v(xtop.vcm))
-let err  = (errp + errn + abs(errp - errn)) / 2
-meas tran err_release find err at=$&t_release
-let release_err_mv = err_release * 1e3
-if err_release < 5m
+* Each output against its own level at rest 1 us before release, as the
+* tester's start-up figures, since under mismatch that level carries its
+* servo's offset (Design failures, section 19). A run whose outputs rest more
+* than the pre-check's 15 mV from vcm, or still move by 1 mV over the last
+* 20 us before release, prints no settling time.
+meas tran outp_rest find v(outp) at=$&t_rest
+meas tran outn_rest find v(outn) at=$&t_rest
+meas tran outp_before find v(outp) at=$&t_before
+meas tran outn_before find v(outn) at=$&t_before
+meas tran vcm_rest find v(xtop.vcm) at=$&t_rest
+let errp = abs(v(outp) - outp_rest)
+let errn = abs(v(outn) - outn_rest)
+let moved = max(abs(outp_rest - outp_before), abs(outn_rest - outn_before))
+let rest = max(abs(outp_rest - vcm_rest), abs(outn_rest - vcm_rest))
+let release_err_mv = rest * 1e3
+if moved < 1m & rest < 15m
   meas tran settle_p when errp=5m cross=last from=0 to=$&t_release
   meas tran settle_n when errn=5m cross=last from=0 to=$&t_release
   let settle_outp_us = settle_p * 1e6
