@@ -9,6 +9,8 @@ each output at vcm by steering a degenerated PMOS injector, and their gm/Cc
 integrator takes the place of the coupling capacitor. A duty-cycle divider
 feeds the servo tails from the 1 uA reference with a 1/256 pulse (1/16 in test
 mode, all of it in reset), driven by a small SystemVerilog pulse generator.
+purecouple_chain, a second product, places a second servo-coupled stage
+behind the first for 80 dB (section 3).
 
 ## 1 Block diagram
 
@@ -270,8 +272,10 @@ extraction with its parallel fingers merged), `make core`, `make plot`,
 outside CI, `make crossings` (doc/crossings.rst), `make supply-stop` (the
 1 ohm deck that stopped at pulse edges before the bidi bridge), `make
 model-gain`, `make model-spread`, `make model-settling`, `make model-range`,
-`make model-chain` (the chain's model at the three corners) and `make
-datasheet` (the curves of doc/datasheet.rst). `.ci/run` installs what it needs,
+`make model-chain` (the chain's model at the three corners), `make chain`
+(the whole chain at typical, MODE=test for test mode), `make chain-tester`,
+`make chain-tester-corners`, `make chain-tester-mc` and `make datasheet` (the
+curves of doc/datasheet.rst). `.ci/run` installs what it needs,
 builds the logic and the extracted core, runs the tests and `signoff run` on
 each configuration in signoff/ side by side, and prints signoff/pending.
 
