@@ -396,4 +396,6 @@ named, or the whole ``signoff run`` where the column says CI.
      - power-up bench at 1.45 and 1.75 V at every corner and with ten
        samples at slow (rows powerup_settle, powerup_settle_mc,
        powerup_shifter and powerup_shifter_mc, ``signoff sim`` on commit
-       fcaad56); the tester at slow with -25 mV and ten samples.
+       fcaad56); the tester at slow with -25 mV and ten samples, where
+       sample 4 runs through and sample 8 stops at a test-mode pulse edge
+       (Design failures, section 13).

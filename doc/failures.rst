@@ -800,6 +800,22 @@ ten samples, us                                    85.8 to 99.1 /
 lowest phi from 1.2 V, % of vdd    99.999          99.998          99.999
 =================================  ==============  ==============  ==============
 
+The tester at slow with -25 mV of input offset ran through at the nominal
+corner and on nine of its ten samples, sample 4 among them: gains of 48.66 to
+48.93 dB, test-mode offsets of 0.35 to 6.78 mV and pre-checks of 1.45 to
+3.75 mV (``signoff sim`` of the tester at slow with ten samples on commit
+fcaad56). Sample 8 passed the ramp and stopped at 227.52 us in test mode, at
+the start of a pulse's rising edge, with NaN at every node from the edge's
+first solve on. That is the stop of section 3, not the ramp's. The bridge's
+breakpoints bound the edge but do not resolve it: of the 211 rising edges
+before the stop, the first step spanned 86 ps of the 100 ps edge at 194 and
+all of it at 11. The same draw ran through with the capacitors cut to
+0.4 fF, and the draw of commit 84381c6 ran through both without them and
+with ideal 10 fF capacitors, so the edge that fails moves with the draw as in
+section 3. With 1 ns bridge edges the sample passed test mode but stopped in
+normal mode at 820.48 us, and its run took three times as long (scratch
+reruns of the sample's deck). This stop is left open.
+
 The start-up bench drives pc_lshift from a kit buffer tied high and steps by
 up to 0.25 us. Its stop at 0.5 us (section 12) ends the same way. With the
 new shifter the saturated-high run at tt still stops there, at 7.75 us, with

@@ -39,7 +39,8 @@ The top level `purecouple` (blocks/purecouple.spice) has the ports below.
 | vss       | supply    | ground                                        |
 
 Reset is the start-up mode. While rst_n is low the pulse stays high and both
-servo tails carry 1 uA. pc_reset times how long the pulse has been high. From
+servo tails carry 1 uA. pc_lshift powers up in that state as well, before the
+logic supply is high enough to drive it. pc_reset times how long the pulse has been high. From
 about 4 us to about 43 us into reset (reset bench, CI run of commit
 934580c) it closes a switch across each servo's
 Miller capacitor, so that an integrator left railed or saturated starts again
