@@ -445,4 +445,4 @@ the fix or the reason for none, and the test or run that covers it. Runs are
        powerup_shifter and powerup_shifter_mc, ``signoff sim`` on commit
        fcaad56); the tester at slow with -25 mV and ten samples, where
        sample 4 runs through and sample 8 stops at a test-mode pulse edge
-       (Design failures, section 13).
+       (Design failures, section 18).
