@@ -56,10 +56,10 @@ part runs emptied the integrators without leaving them time to settle.
 
 ## 2 Results
 
-The figures below are from the CI run of commit 934580c on a clean clone
-(`.ci/run`, 2026-12-25): SIGNOFF PASS for pc_core and SIGNOFF OPEN for
-purecouple, whose only open rows are the three divider crossing rows that
-stand out of reach. pc_core, the gain stage with both servos, is drawn, and
+The figures below are from the CI run of commit f2bbbd3 on a clean clone
+(`.ci/run` with an empty HOME, 2026-12-26): SIGNOFF PASS for pc_core and
+purecouple_chain, and SIGNOFF OPEN for purecouple, whose only open rows are
+the three divider crossing rows that stand out of reach. pc_core, the gain stage with both servos, is drawn, and
 every bench simulates its extracted netlist; pc_bias, pc_divider, pc_lshift,
 pc_reset and the kit buffer are simulated from their schematics. "Worst" is
 the worst value over the three corners (tt 3.3 V 27 C, slow ss 3.0 V 0 C with
@@ -75,15 +75,15 @@ psrr). The whole-circuit benches feed vdd through 1 ohm with 1 nF on the chip.
 | function_typ | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | 48.03 dB | tt | met |
 | function | Normal-mode gain, 20 mV offset, whole circuit | at least 44 dB | 46.68 dB | fast | met |
 | test_offset | Output offset 500 us after 20 mV, test mode | at most 25 mV | 0.0026 mV | fast | met |
-| test_offset_mc | The same, 10 mismatch samples | at most 25 mV | 8.89 mV | tt, sample 7 | met |
-| supply_current | Analog supply current, normal mode | at most 200 uA | 124.0 uA | tt | met |
+| test_offset_mc | The same, 10 mismatch samples | at most 25 mV | 6.77 mV | tt, sample 2 | met |
+| supply_current | Analog supply current, normal mode | at most 200 uA | 124.1 uA | tt | met |
 | psrr | Input-referred PSRR at 10 kHz, offsets 0 and 25 mV either sign | at least 46 dB | 64.9 dB | fast, sample 2 | met |
 | noise | Input-referred noise, 1 to 100 kHz (estimate) | at most 15 uV | 6.02 uV | fast | met (stretch) |
-| spur | Input-referred spur at the pulse rate | at most 100 uV | 0.037 uV | tt | met (stretch) |
-| hp_corner | Normal-mode high-pass corner (model) | 0.4 to 2.5 kHz | 1.60 kHz | fast | met |
+| spur | Input-referred spur at the pulse rate | at most 100 uV | 0.037 uV | slow | met (stretch) |
+| hp_corner | Normal-mode high-pass corner (model) | 0.4 to 2.5 kHz | 1.60 to 1.66 kHz | fast, tt | met |
 | model_gain | Model gain against the transistors | at most 0.5 dB | 0.12 dB | fast | met |
 | logic_bench, logic_reset | Failures of the self-checking testbench, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
-| logic_setup, logic_hold | Worst slack at slow and fast Liberty, 5% derate | at least 0 ns | 14.9 ns, 0.11 ns | flow | met |
+| logic_setup, logic_hold | Worst slack at slow and fast Liberty, 5% derate | at least 0 ns | 14.83 ns, 0.12 ns | flow | met |
 | logic_route | Violations after detailed routing | 0 | 0 | flow | met |
 
 The project adds rows for the block budgets, the review cases and the
@@ -97,20 +97,24 @@ Design failures.
 | passband_peak | Passband peak over the 20 kHz gain | at most 0.1 dB | 0.012 dB | slow | met |
 | swing | Gain change at 0.3 V peak, 30 mV offset | at most 1% | 0.78% | fast | met |
 | precheck | Outputs from vcm in reset, before the offset step | at most 5 mV | 3.07 mV | fast | met |
-| precheck_mc | The same, 10 mismatch samples | at most 15 mV | 10.53 mV | tt, sample 7 | met |
-| supply_rejection | Input-referred rejection of 10 mV at 10 kHz on vdd, whole circuit | at least 46 dB | 66.5 dB | fast | met |
-| supply_rejection_mc | The same, 10 mismatch samples | at least 46 dB | 69.3 dB | tt, sample 8 | met |
+| precheck_mc | The same, 10 mismatch samples | at most 15 mV | 4.96 mV | tt, sample 8 | met |
+| supply_rejection | Input-referred rejection of 10 mV at 10 kHz on vdd, whole circuit | at least 46 dB | 66.4 dB | fast | met |
+| supply_rejection_mc | The same, 10 mismatch samples | at least 46 dB | 69.1 dB | tt, sample 4 | met |
 | supply_gain, supply_offset | Gain and test-mode offset with vdd through 1 ohm and 1 nF | 44 dB, 25 mV | 46.68 dB, 0.0026 mV | fast | met |
-| supply_gain_mc, _offset_mc | The same, 10 mismatch samples | 44 dB, 25 mV | 47.86 dB, 8.89 mV | tt | met |
+| supply_gain_mc, _offset_mc | The same, 10 mismatch samples | 44 dB, 25 mV | 47.82 dB, 6.77 mV | tt | met |
 | whole_gain | Normal-mode gain, 20 mV offset from power-up (make typ) | at least 44 dB | 48.03 dB | tt | met |
 | whole_offset, whole_test_offset | Differential offset before the tone, normal and test mode | at most 5 mV | 0.9 uV, 0.9 uV | tt | met |
 | whole_common_mode, whole_test_common_mode | Output common mode against vcm, normal and test mode | at most 5 mV | 2.14 mV, 1.57 mV | tt | met |
 | offset_range | Input offset of either sign that the injectors take up | at least 25 mV | 41.3 mV | slow | met |
 | offset_range_mc | The same, mean less three sigma of 10 samples at 0 C | at least 30 mV | 35.8 mV | slow | met |
-| startup | Settling in reset from an integrator railed low or high or saturated | at most 150 us | 92.2 us | slow | met |
+| startup | Settling in reset from an integrator railed low or high or saturated | at most 150 us | 90.5 us | slow | met |
+| startup_mc | The same, 10 mismatch samples at slow | at most 150 us | 94.1 us | slow, sample 10 | met |
+| powerup_settle, _mc | Settling in reset from power-up with the logic, input common mode 1.45 and 1.75 V | at most 160 us | 89.5 us, 92.1 us | slow, sample 7 | met |
+| powerup_shifter, _mc | Lowest phi against vdd in the ramp, level shifter held in reset | at least 90% | 99.998% | slow | met |
+| reset_short | Outputs from vcm 100 us after a 2 us reset from settled normal mode | at most 5 mV | 4.92 mV | fast | met |
 | reset_preset_off | Lowest holdb outside reset, against vdd | at least 95% | 98.3% | slow | met |
 | reset_preset_window, reset_preset_close | Preset window in a later reset, switch open after reset starts | at least 25 us, at most 60 us | 35.8 us, 44.0 us | slow, fast | met |
-| *_op_outputs, *_op_drift | Outputs from vcm and servo drift at the operating point of ac, loop, psrr, noise and swing | 5 mV (15 mV psrr), 1 V/s | 3.08 mV (loop), 11.72 mV (psrr), 0.011 V/s (noise) | every corner | met |
+| *_op_outputs, *_op_drift | Outputs from vcm and servo drift at the operating point of ac, loop, psrr, noise, swing and range | 5 mV (15 mV psrr), 1 V/s | 3.08 mV (loop), 11.72 mV (psrr), 0.011 V/s (noise) | every corner | met |
 | divider_test, divider_normal | Test and normal-mode tail against D x 1 uA | within 15% | +2.1% | fast | met |
 | divider_mc | Test-mode tail, 10 mismatch samples | within 15% | +4.5% | tt, sample 2 | met |
 | divider_ripple | Peak ripple of a normal-mode tail | at most 5% | 3.9% | fast | met |
@@ -118,15 +122,17 @@ Design failures.
 | divider_settle_normal | Tail settling after reset, normal mode | at most 20 us | 19.9 us | slow | met |
 | divider_*_crossing | The divider rows at slow and fast with 0 C and 70 C | as above | 6.85%, 20.6 us, 26.6 us | fast 0 C, slow 70 C | out of reach, pending |
 | stability_crossing, stability_reset_crossing | Phase margins at tt and slow with 3.6 V | 45, 30 deg | 89.2, 44.1 deg | tt, slow | met |
-| pulse_width | Pulse width change through pc_lshift | at most 0.5 ns | 0.025 ns | slow | met |
-| pulse_skew_rise, _fall | Gap between phi and phib | at most 0.3 ns | 0.064 ns | fast | met |
+| pulse_width | Pulse width change through pc_lshift | at most 0.5 ns | 0.068 ns | fast | met |
+| pulse_skew_rise, _fall | Gap between phi and phib | at most 0.3 ns | 0.108 ns | fast | met |
 | pulse_reset | Pulse high through reset | high | high | every corner | met |
 | junction_area | Drain capacitance with computed junction areas | at least 3.5 fF | 4.05 fF | fast | met |
 | layout_lu_b, layout_*_space | LU.b and wide-metal spacing violations (pc_core) | 0 | 0 | layout | met |
 
-Every mismatch sample of the tester runs its whole sequence since the logic's
-pulse reaches the kit buffer through a bidi bridge (Design failures, section
-3). The three divider crossing rows stay printed as unmet with their best
+Every mismatch sample of the tester at tt runs its whole sequence since the
+logic's pulse reaches the kit buffer through a bidi bridge (Design failures,
+section 3), and the level shifter powers up in reset, so no run stops in the
+supply ramp (Design failures, section 18). Outside CI, at slow with -25 mV, sample 8 of ten
+still stops at a test-mode pulse edge, which is listed in signoff/pending. The three divider crossing rows stay printed as unmet with their best
 figures. Four recorded attempts did not meet them, and at the same crossings
 the tester read a spur of 0.017 uV and a test-mode offset of 0.0018 mV, and
 the model a high-pass corner of 1.28 to 2.08 kHz (`signoff sim` of both at
@@ -135,7 +141,8 @@ the crossings on commit 45fe7ed, Design failures, section 4).
 The tester's 20 kHz gain is read in the whole circuit, with the 20 mV offset
 corrected and the pulse running, and the ac bench's from the small-signal
 response of the core. The table below compares them at each corner, with the
-supply rejection of the tester's 10 kHz fit against the psrr bench.
+supply rejection of the tester's 10 kHz fit against the psrr bench (CI run of
+commit 934580c).
 
 | Corner | Tester gain at 20 kHz | ac gain at 20 kHz | Difference | Tester supply rejection | psrr, worst of 10 samples |
 |---|---|---|---|---|---|
@@ -199,27 +206,46 @@ purecouple's ports. The new leaves are below.
 | pc_window | inp inn vcm ia ib oa ob vbp vdd vss | four weak-inversion comparators on stage 1's outputs and the switches of stage 2's tails |
 
 The chain is judged by signoff/purecouple_chain.toml with rows of the
-project's own. The figures below are from `signoff sim` runs on the work
-tree of commit 1e119e5 (the chain tester and the chain ac bench) and from the
-runs named in each block's notes. The chain is schematic except for the drawn
-stage 1 core.
+project's own. The figures below are from the same CI run of commit f2bbbd3,
+which ended SIGNOFF PASS for purecouple_chain. The chain is schematic except
+for the drawn stage 1 core. The tester runs at tt in CI; its slow column comes
+from `make chain-tester-corners` on the work tree of commit 1e119e5, whose
+fast run stopped (signoff/pending).
 
-| Row | Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| chain_gain | Gain at 20 kHz, 2 pF a side | at least 80 dB | 85.33 dB | 87.16 dB | 82.69 dB |
-| chain_bandwidth | Upper -3 dB frequency, 2 pF a side | at least 150 kHz | 170.1 kHz | 156.4 kHz | 186.5 kHz |
-| chain_passband_peak | Peak over the 20 kHz gain | at most 0.1 dB | 0.00004 dB | 0.0011 dB | 0.012 dB |
-| chain_function | Normal-mode gain, 20 mV offset, chain tester | at least 80 dB | 85.11 dB | | |
-| chain_test_offset | Output offset 500 us after 20 mV, test mode | at most 25 mV | 0.0041 mV | | |
-| chain_precheck | Outputs from vcm in reset | at most 5 mV | 2.38 mV | | |
-| chain_supply_current | Analog supply current, normal mode | at most 200 uA | 186.0 uA | | |
-| chain_spur | Input-referred spur at the pulse rate | at most 100 uV | 0.0075 uV | | |
-| stage2_gain | Stage 2 gain at 20 kHz, 2 pF a side | at least 35 dB | 37.05 dB | 37.99 dB | 35.74 dB |
-| window_threshold | Differential hold threshold, each sign | 25 to 50 mV | 36.1 mV | 33.2 mV | 41.1 mV |
+| Row | Figure | Limit | Worst | Where |
+|---|---|---|---|---|
+| chain_gain | Gain at 20 kHz, 2 pF a side | at least 80 dB | 82.69 dB | fast |
+| chain_bandwidth | Upper -3 dB frequency, 2 pF a side | at least 150 kHz | 156.4 kHz | slow |
+| chain_passband_peak | Peak over the 20 kHz gain | at most 0.1 dB | 0.012 dB | fast |
+| chain_hp_corner | Normal-mode high-pass corner (model) | 0.4 to 2.5 kHz | 1.73 to 1.78 kHz | fast, tt |
+| chain_model_gain | Model gain against the transistors | at most 0.5 dB | 0.25 dB | fast |
+| chain_function | Normal-mode gain, 20 mV offset, chain tester | at least 80 dB | 85.11 dB (86.95 dB at slow) | tt |
+| chain_test_offset | Output offset 500 us after 20 mV, test mode | at most 25 mV | 0.0015 mV (0.072 mV at slow) | tt |
+| chain_precheck | Outputs from vcm in reset | at most 5 mV | 2.38 mV (1.91 mV at slow) | tt |
+| chain_supply_current | Analog supply current, normal mode | at most 200 uA | 186.1 uA | tt |
+| chain_spur | Input-referred spur at the pulse rate | at most 100 uV | 0.0075 uV | tt |
+| chain_psrr, _mc | Input-referred PSRR at 10 kHz, offsets 0 and 25 mV either sign | at least 46 dB | 65.4 dB, 68.4 dB | fast, tt sample 2 |
+| chain_noise | Input-referred noise, 1 to 100 kHz (estimate) | at most 15 uV | 6.03 uV | fast |
+| chain_swing | Gain change at 0.3 V peak at the chain output | at most 1% | 0.27% | fast |
+| chain_startup, _mc | Settling in reset from four railed servos, 25 mV either sign | at most 250 us | 169.6 us, 178.4 us | slow, sample 2 |
+| chain_stage1_stability, _reset | Stage 1's phase margins at its lightest load in the chain | 45, 30 deg | 88.3, 35.6 deg | fast, slow |
+| stage2_stability, _reset | Stage 2's phase margins | 45, 30 deg | 89.7, 86.4 deg | fast, slow |
+| stage2_gain | Stage 2 gain at 20 kHz, 2 pF a side | at least 35 dB | 35.81 dB | fast |
+| stage2_swing_down | Downward swing of a stage 2 output to its cascode's VDSAT | at least 200 mV | 410 mV | fast |
+| stage2_range, _mc | Stage 2's offset range; mean less three sigma at 0 C | 25 mV, 30 mV | 44.9 mV, 40.1 mV | slow |
+| window_threshold_pos, _neg, _mc | Differential hold threshold, each sign | 25 to 50 mV | 33.2 to 41.1 mV | slow, fast |
+| window_cm_pos, _neg | Common-mode hold threshold | 30 to 70 mV | 48.6 to 60.0 mV | slow, fast |
+| window_idle, _mc | Window holds the settled chain at 0.3 V peak | never | never | every corner, 10 samples |
+| bias2_vcasn2, bias2_supply | vcasn2 above vcm; pc_bias2 and pc_window supply | 250 to 500 mV, 12 uA | 378 to 400 mV, 10.8 uA | fast, tt |
+| chain_pulse_width, _skew | Pulse through pc_lshift with both dividers | 0.5, 0.3 ns | 0.061, 0.101 ns | fast |
+| *_op_outputs, *_op_drift | Outputs from vcm and servo drift at each operating point | 5 mV (15 mV mismatch), 1 V/s | 3.55 mV, 0.0024 V/s | fast |
+
+The planted fault of the chain transposes the digits of stage 2's shunt
+length, 365u for 635u, and is caught by row chain_gain.
 
 One chain tester run at tt takes 1011 s of transient analysis on one thread,
 against 498 s for purecouple's tester on the same machine at the same time
-(both `signoff sim` runs above). CI runs the chain's tester at tt only; `make
+(`signoff sim` of each on the work tree of commit 1e119e5). CI runs the chain's tester at tt only; `make
 chain-tester-corners` runs it at slow and fast and `make chain-tester-mc` on
 four mismatch samples, and `make chain` runs the whole chain in each mode.
 
@@ -283,47 +309,73 @@ each configuration in signoff/ side by side, and prints signoff/pending.
 ## 6 Run time
 
 A typical tester run (power-up, 150 us of reset, 500 us of test mode and
-250 us of normal mode, 910 us in all) takes 574 s of transient
-analysis on one thread, as ngspice reports it, against a budget of 10
-minutes (CI run of commit 934580c). Test-mode pulses hold most of its time
-points, since each edge of the level shifter is resolved in tens of steps.
-The whole CI run on a clean clone with an empty HOME took 27 min 4 s of wall
-time on 8 cores, against a target of 30 minutes, with no other job on the
-machine. The table gives the run time of each bench in that run, summed
-over its runs, as tools/run_times.py reads it from the run folders. The runs
-went side by side on the 8 cores, so a run's time is its wall time beside
-seven others, and the command benches (logic, flow, model) are not in it.
+250 us of normal mode, 910 us in all) took 498 s of transient analysis on one
+thread as ngspice reports it, and the chain's tester 1011 s (`signoff sim` of
+each at tt on the work tree of commit 1e119e5). Test-mode pulses hold most of
+their time points, since each edge of the level shifter is resolved in tens
+of steps.
+
+The CI run of commit f2bbbd3 on a clean clone with an empty HOME took
+39 min 24 s of wall time on 8 cores, over the aim of 35 minutes. The machine
+was not idle: another job ran two tester runs beside it for about its first
+15 minutes. The table gives the run time of each bench in that run, summed
+over its runs, as tools/run_times.py reads it from the run folders of all
+three configurations. The three configurations ran side by side, each with
+up to eight runs at once, so a run's time is its wall time beside up to 23
+others, and the command benches (logic, flow, model, chain_model) are not in
+it.
 
 | Bench | Runs | Run time, min | Longest run, min | Share |
 |---|---|---|---|---|
-| tester | 13 | 116.2 | 9.6 | 62% |
-| psrr | 30 | 28.8 | 1.1 | 15% |
-| range | 23 | 8.1 | 0.4 | 4% |
-| loop | 5 | 6.3 | 1.4 | 3% |
-| whole_test | 1 | 5.9 | 5.9 | 3% |
-| divider | 17 | 4.8 | 0.4 | 3% |
-| ac | 9 | 3.9 | 0.6 | 2% |
-| whole | 1 | 3.8 | 3.8 | 2% |
-| faults | 5 | 3.2 | 1.6 | 2% |
-| reset | 6 | 3.0 | 0.5 | 2% |
-| swing | 3 | 1.9 | 0.7 | 1% |
-| noise | 3 | 1.2 | 0.4 | 1% |
-| startup | 3 | 0.7 | 0.3 | 0% |
-| pulse | 3 | 0.4 | 0.1 | 0% |
+| tester | 13 | 185.3 | 18.0 | 46% |
+| psrr | 30 | 32.3 | 1.3 | 8% |
+| chain_tester | 1 | 26.8 | 26.8 | 7% |
+| chain_startup | 5 | 25.1 | 5.1 | 6% |
+| loop | 8 | 18.6 | 2.9 | 5% |
+| range2 | 23 | 15.2 | 0.8 | 4% |
+| powerup | 26 | 9.3 | 0.4 | 2% |
+| range | 23 | 8.4 | 0.4 | 2% |
+| chain_idle | 13 | 8.0 | 0.7 | 2% |
+| pulse | 6 | 7.7 | 1.9 | 2% |
+| ac | 9 | 6.5 | 1.0 | 2% |
+| startup | 13 | 6.5 | 0.5 | 2% |
+| loop2 | 3 | 6.4 | 2.2 | 2% |
+| whole_test | 1 | 6.0 | 6.0 | 1% |
+| divider | 17 | 5.6 | 0.4 | 1% |
+| window | 13 | 4.9 | 0.4 | 1% |
+| chain_psrr | 7 | 4.2 | 0.6 | 1% |
+| faults | 6 | 3.9 | 1.7 | 1% |
+| whole | 1 | 3.9 | 3.9 | 1% |
+| rerun | 3 | 3.7 | 1.3 | 1% |
+| reset | 6 | 3.1 | 0.5 | 1% |
+| chain_swing | 3 | 3.0 | 1.0 | 1% |
+| chain_ac | 6 | 2.1 | 0.4 | 1% |
+| ac2 | 3 | 2.0 | 0.7 | 1% |
+| swing | 3 | 1.9 | 0.7 | 0% |
+| chain_noise | 3 | 1.5 | 0.5 | 0% |
+| noise | 3 | 1.2 | 0.4 | 0% |
+| bias2 | 3 | 0.1 | 0.0 | 0% |
 | junction | 3 | 0.0 | 0.0 | 0% |
-| all | 125 | 188.3 | 9.6 | 100% |
+| all | 254 | 403.0 | 26.8 | 100% |
 
-The tester's thirteen runs (three corners and ten mismatch samples) hold
-most of it. Two changes cut its cost without a change of tolerance or a
+purecouple's thirteen tester runs (three corners and ten mismatch samples,
+all rows of the specification) hold almost half of it, and purecouple's
+configuration, whose specification rows took 2194 s, sets the end of the run.
+The chain added about 110 minutes of run time in this table, of which its tester
+took 27 and its start-up bench 25, and purecouple's new power-up, short-reset
+and start-up samples added about 20. The chain's benches by Newton from
+nodesets take 10 to 20 s a run, against about 6.5 minutes for the 100 ms
+pseudo-transient they replace, and the same method could shorten purecouple's
+small-signal benches. The run time stands open in signoff/pending.
+
+Two earlier changes cut the tester's cost without a change of tolerance or a
 dropped sample. The offset step comes at reset release and the pre-check
 reads the outputs in reset just before it, which removed 100 us of test mode
 from each tester run, and the test-mode whole bench reads its tone 100 us
 after release. A longer step limit under a longer logic delay (19 ns under
 21.5 ns) took a quarter of the time points out of a tester run, but stopped
 one mismatch sample in the supply ramp, so the decks keep 10 ns (Design
-failures, section 3). The first CI run with every mismatch sample running
-through, on commit 32d8953 before these changes and with other simulations
-beside it on the machine, took 40 min 27 s.
+failures, section 3).
 
 `signoff run --release` was run once outside CI on each configuration, on
 the work tree of commit 934580c with the lock beside it. pc_core ended SIGNOFF
