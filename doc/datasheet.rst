@@ -242,8 +242,11 @@ stage 1 keeps the reset-loop margin it has with purecouple's rated load.
 
 The table gives the chain's figures at each corner on its schematic leaves
 and the drawn stage 1 core (``signoff sim`` on the work tree of commit
-1e119e5 for the ac bench and the tester at tt, and the runs of ``make
-chain-tester-corners`` for slow). The chain's rows are the project's own.
+1e119e5 for the ac bench and the tester at tt, ``make chain-tester-corners``
+on the same tree for slow, and ``signoff sim`` of the tester at fast on the
+work tree of commit 2da7aee). The chain's rows are the project's own. On four
+mismatch samples at tt the tester reads 84.81 to 85.40 dB and test-mode
+offsets of 0.094 to 6.54 mV (``make chain-tester-mc``, commit 2da7aee).
 
 =====================================  ===========  ===========  ===========  ============
 Parameter                              tt           slow         fast         Limit
@@ -251,9 +254,9 @@ Parameter                              tt           slow         fast         Li
 Gain at 20 kHz, 2 pF a side, dB        85.33        87.16        82.69        80 min
 Upper -3 dB frequency, kHz             170.1        156.4        186.5        150 min
 Stage 2 gain at 20 kHz, dB             37.11        38.04        35.81        35 min
-Normal-mode gain, tester, dB           85.11        86.95                     80 min
-Test-mode offset 500 us after 20 mV    0.0041 mV    0.072 mV                  25 mV max
-Supply current, normal mode, uA        186.0        181.8                     200 max
+Normal-mode gain, tester, dB           85.11        86.95        82.49        80 min
+Test-mode offset 500 us after 20 mV    0.0041 mV    0.072 mV     0.0004 mV    25 mV max
+Supply current, normal mode, uA        186.0        181.8        190.6        200 max
 Start-up in reset, 25 mV, us                        169.6                     250 max
 =====================================  ===========  ===========  ===========  ============
 
@@ -279,6 +282,5 @@ reason, and the others lie outside the specification's rows.
 - pc_bias, pc_divider, pc_lshift and pc_reset are not drawn, pc_pulse is
   placed and routed by the flow apart from the analog layout, and the whole
   circuit is not extracted as one.
-- The chain's tester is run in CI at tt only. At slow it meets its rows,
-  at fast one run stopped with a time step too small in test mode, and its
-  mismatch samples have not been run (section 8).
+- The chain's tester is run in CI at tt only. Its runs at slow, at fast
+  and on four mismatch samples at tt are make targets outside CI (section 8).

@@ -953,3 +953,16 @@ chain's bench at slow with four samples, whose two runs at 0.25 us had
 stopped in reset at 64 and 75 us. The chain's figure is 169.6 us, and
 169.2 to 178.4 us on four samples at slow, against 250 us (``signoff sim`` on
 the work tree of commit 3396c8d).
+
+20 Chain tester stopped once at the fast corner
+-----------------------------------------------
+
+The chain's tester at fast, run by ``make chain-tester-corners`` on the work
+tree of commit 1e119e5, stopped at 446.6 us in test mode with a time step too
+small at node iref. A rerun of the same deck with every node saved from
+445 us on ran through that time, so the failing solve was not caught. It
+ends as the stops of sections 3 and 18 do. Once the level shifter powered up
+in reset, the same bench at fast ran through: 82.49 dB, a test-mode offset of
+0.00043 mV, a pre-check of 3.07 mV and 190.6 uA (``signoff sim`` of the chain
+tester at fast on the work tree of commit 2da7aee, whose circuits and benches
+are those of commit f2bbbd3).

@@ -208,9 +208,12 @@ purecouple's ports. The new leaves are below.
 The chain is judged by signoff/purecouple_chain.toml with rows of the
 project's own. The figures below are from the same CI run of commit f2bbbd3,
 which ended SIGNOFF PASS for purecouple_chain. The chain is schematic except
-for the drawn stage 1 core. The tester runs at tt in CI; its slow column comes
-from `make chain-tester-corners` on the work tree of commit 1e119e5, whose
-fast run stopped (signoff/pending).
+for the drawn stage 1 core. The tester runs at tt in CI. Its figures at slow
+come from `make chain-tester-corners` on the work tree of commit 1e119e5, and
+at fast, on four mismatch samples at tt and for the whole chain in each mode
+from `signoff sim` of the chain tester at fast, `make chain-tester-mc` and
+`make chain` on the work tree of commit 2da7aee, whose circuits and benches
+are those of f2bbbd3. All of them meet their rows.
 
 | Row | Figure | Limit | Worst | Where |
 |---|---|---|---|---|
@@ -219,10 +222,10 @@ fast run stopped (signoff/pending).
 | chain_passband_peak | Peak over the 20 kHz gain | at most 0.1 dB | 0.012 dB | fast |
 | chain_hp_corner | Normal-mode high-pass corner (model) | 0.4 to 2.5 kHz | 1.73 to 1.78 kHz | fast, tt |
 | chain_model_gain | Model gain against the transistors | at most 0.5 dB | 0.25 dB | fast |
-| chain_function | Normal-mode gain, 20 mV offset, chain tester | at least 80 dB | 85.11 dB (86.95 dB at slow) | tt |
-| chain_test_offset | Output offset 500 us after 20 mV, test mode | at most 25 mV | 0.0015 mV (0.072 mV at slow) | tt |
-| chain_precheck | Outputs from vcm in reset | at most 5 mV | 2.38 mV (1.91 mV at slow) | tt |
-| chain_supply_current | Analog supply current, normal mode | at most 200 uA | 186.1 uA | tt |
+| chain_function, _mc | Normal-mode gain, 20 mV offset, chain tester | at least 80 dB | 85.11 dB; 86.95 dB at slow, 82.49 dB at fast, 84.81 dB on 4 samples | tt, slow, fast, sample 2 |
+| chain_test_offset, _mc | Output offset 500 us after 20 mV, test mode | at most 25 mV | 0.0015 mV; 0.072 mV at slow, 0.0004 mV at fast, 6.54 mV on 4 samples | tt, slow, fast, sample 3 |
+| chain_precheck | Outputs from vcm in reset | at most 5 mV | 2.38 mV; 1.91 mV at slow, 3.07 mV at fast | tt, slow, fast |
+| chain_supply_current | Analog supply current, normal mode | at most 200 uA | 186.1 uA (190.6 uA at fast) | tt |
 | chain_spur | Input-referred spur at the pulse rate | at most 100 uV | 0.0075 uV | tt |
 | chain_psrr, _mc | Input-referred PSRR at 10 kHz, offsets 0 and 25 mV either sign | at least 46 dB | 65.4 dB, 68.4 dB | fast, tt sample 2 |
 | chain_noise | Input-referred noise, 1 to 100 kHz (estimate) | at most 15 uV | 6.03 uV | fast |
@@ -240,8 +243,11 @@ fast run stopped (signoff/pending).
 | chain_pulse_width, _skew | Pulse through pc_lshift with both dividers | 0.5, 0.3 ns | 0.061, 0.101 ns | fast |
 | *_op_outputs, *_op_drift | Outputs from vcm and servo drift at each operating point | 5 mV (15 mV mismatch), 1 V/s | 3.55 mV, 0.0024 V/s | fast |
 
-The planted fault of the chain transposes the digits of stage 2's shunt
-length, 365u for 635u, and is caught by row chain_gain.
+The whole chain from power-up with the 20 mV offset (make chain) gives
+85.11 dB, 1.65 mV of differential offset and 1.81 mV of common mode before
+the tone in normal mode, and 0.69 mV and 1.62 mV in test mode, against 80 dB
+and 5 mV. The planted fault of the chain transposes the digits of stage 2's
+shunt length, 365u for 635u, and is caught by row chain_gain.
 
 One chain tester run at tt takes 1011 s of transient analysis on one thread,
 against 498 s for purecouple's tester on the same machine at the same time
