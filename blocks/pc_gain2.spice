@@ -18,7 +18,7 @@ XMA4   dp    inp    tail  vss   sg13_hv_nmos  w=25u   l=1u  ng=5
 XMB4   dn    inn    tail  vss   sg13_hv_nmos  w=25u   l=1u  ng=5
 
 * ---- nmos cascodes -------------------------------------------------------------
-* vcasn follows vcm by about 0.3 V, so the pair keeps its VDS at 3.6 V.
+* vcasn follows vcm by about 0.38 V (pc_bias2), so the pair keeps its VDS at 3.6 V.
 XMCP   outn  vcasn  dp    vss   sg13_hv_nmos  w=50u   l=1u  ng=5      $ gm/ID 15 at 22.5 uA
 XMCN   outp  vcasn  dn    vss   sg13_hv_nmos  w=50u   l=1u  ng=5
 

@@ -234,9 +234,10 @@ pc_bias, pc_divider, pc_lshift and pc_reset are not drawn yet.
 purecouple_chain places a second servo-coupled stage behind purecouple's gain
 stage for 80 dB, with purecouple's pins and default conditions. Stage 2 runs
 at half stage 1's current, and a window comparator holds stage 2's servo
-integrators while stage 1's differential output lies beyond about 36 mV or
-its common mode beyond about 53 mV of vcm, so stage 2 does not wind up while
-stage 1 is overloaded. The logic holds the pulse for 12,500 clocks (250 us)
+integrators while stage 1's differential output lies beyond 33 to 41 mV or
+its common mode beyond 49 to 60 mV of vcm over the corners (window bench, CI
+run of commit f2bbbd3), so stage 2 does not wind up while stage 1 is
+overloaded. The logic holds the pulse for 12,500 clocks (250 us)
 after rst_n rises. Stage 1's outputs carry 1.5 pF each on the chip, so that
 stage 1 keeps the reset-loop margin it has with purecouple's rated load.
 

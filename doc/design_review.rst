@@ -381,8 +381,9 @@ the fix or the reason for none, and the test or run that covers it. Runs are
      - serious
      - pc_window trips at 25 to 50 mV of either sign with an offset under
        1 mV sigma, and on stage 1's common mode as well. Its threshold is
-       36.1, 33.2 and 41.1 mV at tt, slow and fast, with sigmas of 0.54 and
-       0.73 mV over 40 samples at tt.
+       36.1, 33.2 and 41.1 mV at tt, slow and fast (CI run of commit
+       f2bbbd3), with sigmas of 0.54 and 0.73 mV over 40 samples at tt
+       (``signoff sim`` of the window bench on commit 7e618b9).
      - rows window_threshold_pos, _neg and their mismatch rows, window_cm
        (CI); window_idle on the settled chain at 0.3 V peak.
    * - C2

@@ -175,13 +175,14 @@ logic_bench); the layout fault is in section 3.
 
 purecouple_chain reaches 80 dB by placing a second servo-coupled stage behind
 purecouple's gain stage. Stage 2 has the topology of stage 1 at half its
-current (45 uA tail, R/2 of 165 kOhm, injectors of about 10 uA), and its two
-servos, its divider and the preset are the blocks of purecouple, unchanged.
-Its pair sits at vcm, so its cascode bias vcasn2 follows vcm, about 0.38 V
-above it. A window comparator watches stage 1's outputs and holds stage 2's
-integrators, by steering their tails away, while stage 1's differential
-output lies beyond about 36 mV or its common mode beyond about 53 mV of vcm,
-so that stage 2 does not wind up while stage 1 is overloaded. Stage 1's
+current (45 uA tail, R/2 of 165 kOhm, injectors of 9.5 uA by design), and
+its two servos, its divider and the preset are the blocks of purecouple,
+unchanged. Its pair sits at vcm, so its cascode bias vcasn2 follows vcm,
+0.38 to 0.40 V above it. A window comparator watches stage 1's outputs and
+holds stage 2's integrators, by steering their tails away, while stage 1's
+differential output lies beyond 33 to 41 mV or its common mode beyond 49 to
+60 mV of vcm over the corners, so that stage 2 does not wind up while stage 1
+is overloaded (bias2 and window benches, CI run of commit f2bbbd3). Stage 1's
 outputs carry 1.5 pF each, because its reset loop needs the load that
 purecouple is rated with (Design failures, section 15). The chain's logic
 holds the pulse for 12,500 clocks (250 us) after rst_n rises, since stage 2
