@@ -57,7 +57,8 @@ part runs emptied the integrators without leaving them time to settle.
 ## 2 Results
 
 The figures below are from the CI run of commit f2bbbd3 on a clean clone
-(`.ci/run` with an empty HOME, 2026-12-26): SIGNOFF PASS for pc_core and
+(`.ci/run` with an empty HOME, 2026-12-26), and the run of commit b51e186
+ended with the same verdicts: SIGNOFF PASS for pc_core and
 purecouple_chain, and SIGNOFF OPEN for purecouple, whose only open rows are
 the three divider crossing rows that stand out of reach. pc_core, the gain stage with both servos, is drawn, and
 every bench simulates its extracted netlist; pc_bias, pc_divider, pc_lshift,
@@ -322,10 +323,12 @@ each at tt on the work tree of commit 1e119e5). Test-mode pulses hold most of
 their time points, since each edge of the level shifter is resolved in tens
 of steps.
 
-The CI run of commit f2bbbd3 on a clean clone with an empty HOME took
-39 min 24 s of wall time on 8 cores, over the aim of 35 minutes. The machine
-was not idle: another job ran two tester runs beside it for about its first
-15 minutes. The table gives the run time of each bench in that run, summed
+The CI run of commit b51e186 on a clean clone with an empty HOME, on the
+idle 8-core machine, took 34 min 28 s of wall time, within the limit of 35
+minutes and over the aim of 30. An earlier run of commit f2bbbd3, with the
+same circuits and benches and another job's two tester runs beside it for
+its first 15 minutes, took 39 min 24 s. The table gives the run time of each
+bench in that earlier run, summed
 over its runs, as tools/run_times.py reads it from the run folders of all
 three configurations. The three configurations ran side by side, each with
 up to eight runs at once, so a run's time is its wall time beside up to 23
@@ -373,7 +376,7 @@ took 27 and its start-up bench 25, and purecouple's new power-up, short-reset
 and start-up samples added about 20. The chain's benches by Newton from
 nodesets take 10 to 20 s a run, against about 6.5 minutes for the 100 ms
 pseudo-transient they replace, and the same method could shorten purecouple's
-small-signal benches. The run time stands open in signoff/pending.
+small-signal benches.
 
 Two earlier changes cut the tester's cost without a change of tolerance or a
 dropped sample. The offset step comes at reset release and the pre-check
