@@ -28,15 +28,19 @@ XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
 
 .csparam t_start={t_start} t_stop={t_start+t_length} t_end={t_end} band={band}
 .csparam t_base={t_start-50u}
+.csparam t_cm={t_start+t_length+100u}
 
 .control
 set num_threads=1
 
 * Gear and 1 pS from each node to ground, as in the loop bench; with trap the
 * clipped run stopped with a time step too small during the burst.
+* The 20 ns step resolves the output's decay after the burst, whose time
+* constant is about 0.7 us: at tt a 0.5 us step read the recovery 0.4 us
+* short, and a 10 ns step read the same as 20 ns within 1 ns.
 option method=gear rshunt=1e12
 optran 0 0 0 10u 100m 0
-tran 0.5u $&t_end 0 0.5u
+tran 20n $&t_end 0 20n
 
 * ---- baseline and recovery ------------------------------------------------------
 let vout = v(outp) - v(outn)
@@ -48,6 +52,16 @@ meas tran settled when error=$&band cross=last from=$&t_stop to=$&t_end
 let recovery_us = (settled - $&t_stop) * 1e6
 let clipped_v = swing_max - swing_min
 print recovery_us clipped_v
+
+* ---- output common mode against vcm ---------------------------------------------
+* The figures are how far the common mode lies below vcm: its greatest drop
+* during the burst and what is left 100 us after the burst ends.
+let cm_low = v(vcm) - (v(outp) + v(outn)) / 2
+meas tran cm_drop max cm_low from=$&t_start to=$&t_stop
+meas tran cm_left find cm_low at=$&t_cm
+let cm_drop_mv = cm_drop * 1e3
+let cm_left_mv = cm_left * 1e3
+print cm_drop_mv cm_left_mv
 
 set wr_singlescale
 set wr_vecnames

@@ -70,9 +70,10 @@ Unless a figure says otherwise, the conditions are those below.
 Condition               Value
 ======================  =============================================
 Supply                  vdd 3.3 V, vdd_logic 1.2 V
+Reference current       iref 1 uA
 Temperature             27 C
 Process                 tt, typical passives
-Load                    2 pF from each output to vss
+Load                    2 pF from each output to vss, 1.56 pF least
 Source                  1 kOhm in series with each input
 Input common mode       1.6 V
 Input offset            20 mV differential where a figure says so
@@ -80,6 +81,16 @@ Input offset            20 mV differential where a figure says so
 
 The corners are slow (ss, 3.0 V, 0 C, wcs passives, vdd_logic 1.08 V) and
 fast (ff, 3.6 V, 70 C, bcs passives, vdd_logic 1.32 V).
+
+Every figure assumes an iref of 1 uA. The servo tails are fixed shares of
+iref, so they and the high-pass corner scale in proportion to it, and the
+reference's tolerance adds to the corner's spread.
+
+Each output must carry at least 1.56 pF to vss, wiring included. At that
+load the reset-mode phase margin is 35.6 deg at worst (slow) against the
+30 deg that the reset-mode rows ask (loop bench, row
+chain_stage1_stability_reset, CI run of commit f2bbbd3). A lighter load makes
+the servo loops ring in reset (Design failures, section 15).
 
 4 Electrical characteristics
 ----------------------------
@@ -180,14 +191,18 @@ lies within 5 mV of 0.6 vdd in normal and in test mode at tt (the whole
 benches, 2.14 and 1.57 mV in the CI run of commit 934580c). The pulse comes every 256 clocks (5.12 us) and is one
 clock wide.
 
-After an input burst that clips the output, the output returns to its
-baseline quickly because the clipped waveform stays symmetric. A burst of 20
-periods at 20 kHz and 20 mV peak differential clips the output at about
-plus and minus 2 V; 2.0 to 2.2 us after the burst ends, the output is within
-10 mV of its baseline at every corner (the burst bench of ``make
-datasheet``, with the deck as committed). A burst of 100 mV peak stopped the
-simulation with a time step too small while the output was clipped, so harder overdrive is not
-characterised.
+After an input burst that clips the output, the differential output returns
+to its baseline through its own output pole, since the clipped waveform stays
+symmetric. A burst of 20 periods at 20 kHz and 20 mV peak differential clips
+the differential output at about plus and minus 1.8 to 2.3 V, and it comes
+within 10 mV of its baseline 2.35 to 2.56 us after the burst ends (fast to
+tt). The output common mode falls 99 to 152 mV below vcm during the burst
+and returns at the servos' normal-mode rate, still 45 to 94 mV below vcm
+100 us after the burst ends. Both are from the burst bench of ``make
+datasheet``, the extracted core with pc_bias and fixed normal-mode tails at a
+20 ns step (``signoff sim`` at each corner on the work tree of commit
+cc0acb6). A burst of 100 mV peak stopped the simulation with a time step too
+small while the output was clipped, so harder overdrive is not characterised.
 
 6 Typical curves
 ----------------

@@ -33,7 +33,7 @@ The top level `purecouple` (blocks/purecouple.spice) has the ports below.
 | Port      | Direction | Description                                   |
 |-----------|-----------|-----------------------------------------------|
 | inp, inn  | input     | differential input, 1.6 V common mode         |
-| outp, outn| output    | differential output, common mode 0.6 vdd      |
+| outp, outn| output    | differential output, common mode 0.6 vdd; at least 1.56 pF to vss each, or the servo loops ring in reset |
 | iref      | input     | 1 uA reference current                        |
 | pulse     | input     | divider pulse from pc_pulse, vdd_logic levels |
 | vdd       | supply    | analog supply, 3.0 to 3.6 V                   |
