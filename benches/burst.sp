@@ -33,14 +33,35 @@ XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
 .control
 set num_threads=1
 
-* Gear and 1 pS from each node to ground, as in the loop bench; with trap the
-* clipped run stopped with a time step too small during the burst.
+* Gear and 0.1 pS from each node to ground, as in the loop bench. With trap
+* the clipped run stopped with a time step too small during the burst, and
+* 1 pS held the outputs 8.65 mV below vcm before it (Design failures,
+* section 11).
 * The 20 ns step resolves the output's decay after the burst, whose time
-* constant is about 0.7 us: at tt a 0.5 us step read the recovery 0.4 us
-* short, and a 10 ns step read the same as 20 ns within 1 ns.
-option method=gear rshunt=1e12
+* constant is about 0.7 us. With 1 pS at tt a 0.5 us step read the recovery
+* 0.4 us short, and a 10 ns step read the same as 20 ns within 1 ns.
+option method=gear rshunt=1e13
 optran 0 0 0 10u 100m 0
 tran 20n $&t_end 0 20n
+
+* ---- operating point against rest ----------------------------------------------
+* The burst starts from the pseudo-transient's operating point, so the outputs
+* against vcm at the burst's start and the servo outputs' drift over the 50 us
+* before it show that point at rest.
+let ctlp_moved = v(ctlp) - v(ctlp)[0]
+let ctln_moved = v(ctln) - v(ctln)[0]
+meas tran ctlp_base_v find ctlp_moved at=$&t_base
+meas tran ctlp_start_v find ctlp_moved at=$&t_start
+meas tran ctln_base_v find ctln_moved at=$&t_base
+meas tran ctln_start_v find ctln_moved at=$&t_start
+let outp_vcm = v(outp) - v(vcm)
+let outn_vcm = v(outn) - v(vcm)
+meas tran outp_vcm_v find outp_vcm at=$&t_start
+meas tran outn_vcm_v find outn_vcm at=$&t_start
+let out_vcm_mv = 1000 * max(abs(outp_vcm_v), abs(outn_vcm_v))
+let drift_v = max(abs(ctlp_start_v - ctlp_base_v), abs(ctln_start_v - ctln_base_v))
+let servo_drift_v_per_s = drift_v / ($&t_start - $&t_base)
+print out_vcm_mv servo_drift_v_per_s
 
 * ---- baseline and recovery ------------------------------------------------------
 let vout = v(outp) - v(outn)

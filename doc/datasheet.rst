@@ -87,8 +87,8 @@ iref, so they and the high-pass corner scale in proportion to it, and the
 reference's tolerance adds to the corner's spread.
 
 Each output must carry at least 1.56 pF to vss, wiring included. At that
-load the reset-mode phase margin is 35.6 deg at worst (slow) against the
-30 deg that the reset-mode rows ask (loop bench, row
+load the reset-mode phase margin is 35.6 deg at worst over the three corners
+(slow) against the 30 deg that the reset-mode rows ask (loop bench, row
 chain_stage1_stability_reset, CI run of commit f2bbbd3). A lighter load makes
 the servo loops ring in reset (Design failures, section 15).
 
@@ -195,13 +195,13 @@ After an input burst that clips the output, the differential output returns
 to its baseline through its own output pole, since the clipped waveform stays
 symmetric. A burst of 20 periods at 20 kHz and 20 mV peak differential clips
 the differential output at about plus and minus 1.8 to 2.3 V, and it comes
-within 10 mV of its baseline 2.35 to 2.56 us after the burst ends (fast to
-tt). The output common mode falls 99 to 152 mV below vcm during the burst
-and returns at the servos' normal-mode rate, still 45 to 94 mV below vcm
-100 us after the burst ends. Both are from the burst bench of ``make
-datasheet``, the extracted core with pc_bias and fixed normal-mode tails at a
-20 ns step (``signoff sim`` at each corner on the work tree of commit
-cc0acb6). A burst of 100 mV peak stopped the simulation with a time step too
+within 10 mV of its baseline 2.35 to 2.62 us after the burst ends (fast to
+slow). The output common mode falls 74 mV below vcm during the burst at
+every corner and returns at the servos' normal-mode rate, still 14 to 28 mV
+below vcm 100 us after the burst ends. Both are from the burst bench of
+``make datasheet``, the extracted core with pc_bias and fixed normal-mode
+tails at a 20 ns step (``signoff sim`` at each corner on the work tree of
+commit 3f9e6d6). A burst of 100 mV peak stopped the simulation with a time step too
 small while the output was clipped, so harder overdrive is not characterised.
 
 6 Typical curves
@@ -288,8 +288,8 @@ tt). Both come from ``make datasheet`` on commit bc79c1d.
 9 Not verified yet
 ------------------
 
-The items below are open. The first stands in signoff/pending with its
-reason, and the others lie outside the specification's rows.
+The items below are open. The first and third stand in signoff/pending with
+their reasons, and the others lie outside the specification's rows.
 
 - The divider's normal-mode settling misses 20 us at the crossings of
   temperature with process (up to 27.1 us), and its ripple reaches 6.85% at
@@ -298,5 +298,11 @@ reason, and the others lie outside the specification's rows.
 - pc_bias, pc_divider, pc_lshift and pc_reset are not drawn, pc_pulse is
   placed and routed by the flow apart from the analog layout, and the whole
   circuit is not extracted as one.
+- The least load of 1.56 pF is not shown at slow and 3.6 V, where the loop
+  bench stopped in its test and reset-mode operating points. At tt and 3.6 V
+  it reads 37.4 deg in reset (``signoff sim`` of the loop bench on the work
+  tree of commit 3f9e6d6).
+- The burst figures come from the core with fixed normal-mode tails. The
+  whole circuit is not run with a burst.
 - The chain's tester is run in CI at tt only. Its runs at slow, at fast
   and on four mismatch samples at tt are make targets outside CI (section 8).

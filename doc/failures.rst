@@ -549,6 +549,13 @@ work tree of commit ff70707 with the shunt changed). The tester and whole
 benches now use 0.1 pS as well, and the whole bench judges the differential
 output at its pre-check and the common mode in a row of its own.
 
+The datasheet's burst bench kept 1 pS. Its outputs sat 8.65 mV below vcm
+before the burst, and the common mode read 127 mV below vcm during the burst
+and 68 mV 100 us after it at tt, against 2.16, 74 and 21 mV with 0.1 pS and
+1.52, 73 and 18 mV with 0.01 pS (``signoff sim`` of the burst bench at tt on
+the work tree of commit 3f9e6d6). It now uses 0.1 pS and prints its outputs
+against vcm and its servo drift before the burst, with rows.
+
 12 Start-up from a railed servo integrator
 ------------------------------------------
 
