@@ -26,6 +26,12 @@ RSN    sn    inn     1k
 XCORE  inp inn outp outn ctlp ctln ctlp ctln vcm vcasn vcasp vbp vtail vbn
 +      itail1 itail2 vdd vdd vss  pc_core
 
+* ---- servo tails' wire loads, as in purecouple.spice ---------------------------
+* The output common mode's drop during the burst grows with the load on these
+* nodes, so the deck carries the top level's estimate.
+CWT1   itail1 vss  30f
+CWT2   itail2 vss  30f
+
 .csparam t_start={t_start} t_stop={t_start+t_length} t_end={t_end} band={band}
 .csparam t_base={t_start-50u}
 .csparam t_cm={t_start+t_length+100u}
