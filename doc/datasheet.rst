@@ -195,13 +195,13 @@ After an input burst that clips the output, the differential output returns
 to its baseline through its own output pole, since the clipped waveform stays
 symmetric. A burst of 20 periods at 20 kHz and 20 mV peak differential clips
 the differential output at about plus and minus 1.8 to 2.3 V, and it comes
-within 10 mV of its baseline 2.35 to 2.62 us after the burst ends (fast to
-slow). The output common mode falls 74 mV below vcm during the burst at
-every corner and returns at the servos' normal-mode rate, still 14 to 28 mV
-below vcm 100 us after the burst ends. Both are from the burst bench of
-``make datasheet``, the extracted core with pc_bias and fixed normal-mode
-tails at a 20 ns step (``signoff sim`` at each corner on the work tree of
-commit 3f9e6d6). A burst of 100 mV peak stopped the simulation with a time step too
+within 10 mV of its baseline 2.49 to 2.73 us after the burst ends (slow to
+tt). The output common mode falls 115 to 181 mV below vcm during the burst
+(slow to fast) and is still 53 to 114 mV below vcm 100 us after the burst
+ends. The figures are from the burst bench of ``make datasheet``, the
+extracted core with pc_bias and fixed normal-mode tails that carry the top
+level's wire loads, at a 20 ns step (``signoff sim`` at each corner on commit
+5b927fa). A burst of 100 mV peak stopped the simulation with a time step too
 small while the output was clipped, so harder overdrive is not characterised.
 
 6 Typical curves

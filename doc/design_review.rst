@@ -448,8 +448,8 @@ the fix or the reason for none, and the test or run that covers it. Runs are
        sample 4 runs through and sample 8 stops at a test-mode pulse edge
        (Design failures, section 18).
    * - DR22
-     - Datasheet burst recovery read at a 0.5 us step, with no least output
-       load or iref dependence.
+     - Burst recovery read at 0.5 us step; burst tails lacked wire loads; no
+       least load or iref dependence.
      - minor
-     - 20 ns step. Least load 1.56 pF and iref scaling stated.
-     - burst bench at each corner (work tree of commit 3f9e6d6).
+     - 20 ns step, 30 fF tails. Least load 1.56 pF, iref scaling stated.
+     - burst bench at each corner (commit 5b927fa).
