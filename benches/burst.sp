@@ -33,7 +33,7 @@ CWT1   itail1 vss  30f
 CWT2   itail2 vss  30f
 
 .csparam t_start={t_start} t_stop={t_start+t_length} t_end={t_end} band={band}
-.csparam t_base={t_start-50u}
+.csparam t_rest={t_start-1u} t_base={t_start-51u}
 .csparam t_cm={t_start+t_length+100u}
 
 .control
@@ -44,34 +44,36 @@ set num_threads=1
 * 1 pS held the outputs 8.65 mV below vcm before it (Design failures,
 * section 11).
 * The 20 ns step resolves the output's decay after the burst, whose time
-* constant is about 0.7 us. With 1 pS at tt a 0.5 us step read the recovery
-* 0.4 us short, and a 10 ns step read the same as 20 ns within 1 ns.
+* constant is 0.7 to 0.9 us at tt. With 1 pS at tt a 0.5 us step read the
+* recovery 0.4 us short. At tt a 10 ns step reads the recovery and the common
+* mode as 20 ns does, within 1 ns and 0.01 mV.
 option method=gear rshunt=1e13
 optran 0 0 0 10u 100m 0
 tran 20n $&t_end 0 20n
 
 * ---- operating point against rest ----------------------------------------------
 * The burst starts from the pseudo-transient's operating point, so the outputs
-* against vcm at the burst's start and the servo outputs' drift over the 50 us
-* before it show that point at rest.
+* against vcm and the servo outputs' drift over 50 us, both read up to 1 us
+* before the burst, show that point at rest. The burst's start is no time
+* point, and a read at it interpolates into the burst's first step.
 let ctlp_moved = v(ctlp) - v(ctlp)[0]
 let ctln_moved = v(ctln) - v(ctln)[0]
 meas tran ctlp_base_v find ctlp_moved at=$&t_base
-meas tran ctlp_start_v find ctlp_moved at=$&t_start
+meas tran ctlp_rest_v find ctlp_moved at=$&t_rest
 meas tran ctln_base_v find ctln_moved at=$&t_base
-meas tran ctln_start_v find ctln_moved at=$&t_start
+meas tran ctln_rest_v find ctln_moved at=$&t_rest
 let outp_vcm = v(outp) - v(vcm)
 let outn_vcm = v(outn) - v(vcm)
-meas tran outp_vcm_v find outp_vcm at=$&t_start
-meas tran outn_vcm_v find outn_vcm at=$&t_start
+meas tran outp_vcm_v find outp_vcm at=$&t_rest
+meas tran outn_vcm_v find outn_vcm at=$&t_rest
 let out_vcm_mv = 1000 * max(abs(outp_vcm_v), abs(outn_vcm_v))
-let drift_v = max(abs(ctlp_start_v - ctlp_base_v), abs(ctln_start_v - ctln_base_v))
-let servo_drift_v_per_s = drift_v / ($&t_start - $&t_base)
+let drift_v = max(abs(ctlp_rest_v - ctlp_base_v), abs(ctln_rest_v - ctln_base_v))
+let servo_drift_v_per_s = drift_v / ($&t_rest - $&t_base)
 print out_vcm_mv servo_drift_v_per_s
 
 * ---- baseline and recovery ------------------------------------------------------
 let vout = v(outp) - v(outn)
-meas tran baseline avg vout from=$&t_base to=$&t_start
+meas tran baseline avg vout from=$&t_base to=$&t_rest
 meas tran swing_max max vout from=$&t_start to=$&t_stop
 meas tran swing_min min vout from=$&t_start to=$&t_stop
 let error = abs(vout - baseline)
