@@ -201,8 +201,11 @@ tt). The output common mode falls 115 to 181 mV below vcm during the burst
 ends. The figures are from the burst bench of ``make datasheet``, the
 extracted core with pc_bias and fixed normal-mode tails that carry the top
 level's wire loads, at a 20 ns step (``signoff sim`` at each corner on commit
-5b927fa). A burst of 100 mV peak stopped the simulation with a time step too
-small while the output was clipped, so harder overdrive is not characterised.
+5b927fa). With 100 mV peak the differential output comes within 10 mV of its
+baseline 1.93 to 6.12 us after the burst (slow to fast), and the common mode
+falls 207 to 265 mV below vcm during it (the same bench with burst set to
+100 mV, ``signoff sim`` at each corner on commit c61d291). Harder overdrive
+is not characterised.
 
 6 Typical curves
 ----------------

@@ -21,10 +21,11 @@ built in its place (Design failures, section 12). One more fresh reviewer
 then read the preset as built and gave S7 to S10. The plan of the chained
 stage was reviewed before its blocks were sized, which gave C1 to C4, and
 the landed design of commit e36007d was read once more, which gave DR18 to
-DR21. A reading of the datasheet against the runs gave DR22. C4 belongs to the drawing of every leaf and is not built yet. The table gives each failing case, its severity,
-the fix or the reason for none, and the test or run that covers it. Runs are
-``signoff sim`` of the schematic at the corner named, or the whole
-``signoff run`` where the column says CI.
+DR21. A reading of the datasheet against the runs gave DR22. C4 belongs to
+the drawing of every leaf and is not built yet. The table gives each failing
+case, its severity, the fix or the reason for none, and the test or run that
+covers it. Runs are ``signoff sim`` of the schematic at the corner named, or
+the whole ``signoff run`` where the column says CI.
 
 .. list-table::
    :header-rows: 1

@@ -323,14 +323,14 @@ each at tt on the work tree of commit 1e119e5). Test-mode pulses hold most of
 their time points, since each edge of the level shifter is resolved in tens
 of steps.
 
-The CI run of commit 3f9e6d6 on a clean clone with an empty HOME, on the
-idle 8-core machine, took 30 min 10 s of wall time, within the limit of 35
-minutes and just over the aim of 30, and that of commit b51e186, with the
-same circuits and CI benches, 34 min 28 s. An earlier run of commit f2bbbd3, with the
-same circuits and benches and another job's two tester runs beside it for
-its first 15 minutes, took 39 min 24 s. The table gives the run time of each
-bench in that earlier run, summed
-over its runs, as tools/run_times.py reads it from the run folders of all
+The CI runs of commits 3f9e6d6 and 4512ca2 on a clean clone with an empty
+HOME, on the idle 8-core machine, took 30 min 10 s and 31 min 24 s of wall
+time, within the limit of 35 minutes and just over the aim of 30, and that of
+commit b51e186, with the same circuits and CI benches, 34 min 28 s. An
+earlier run of commit f2bbbd3, with the same circuits and benches and another
+job's two tester runs beside it for its first 15 minutes, took 39 min 24 s.
+The table gives the run time of each bench in that earlier run, summed over
+its runs, as tools/run_times.py reads it from the run folders of all
 three configurations. The three configurations ran side by side, each with
 up to eight runs at once, so a run's time is its wall time beside up to 23
 others, and the command benches (logic, flow, model, chain_model) are not in
