@@ -554,7 +554,11 @@ before the burst, and the common mode read 127 mV below vcm during the burst
 and 68 mV 100 us after it at tt, against 2.16, 74 and 21 mV with 0.1 pS and
 1.52, 73 and 18 mV with 0.01 pS (``signoff sim`` of the burst bench at tt on
 the work tree of commit 3f9e6d6). It now uses 0.1 pS and prints its outputs
-against vcm and its servo drift before the burst, with rows.
+against vcm and its servo drift before the burst, with rows. Those reads first
+ended at the burst's start, which is no time point, so they interpolated
+into the burst's first step: 0.023 V/s of drift at tt (commit 5b927fa)
+against 3.2e-6 V/s with the reads ending 1 us before the burst, as they now
+do (commit c61d291, ``signoff sim`` of the burst bench at tt on each).
 
 12 Start-up from a railed servo integrator
 ------------------------------------------
